@@ -1,0 +1,44 @@
+# ullchopref build and verification
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG := signoff/ullchopref.toml
+
+LEAF_CELLS := bgr_core startup bias chopper fsa_core integrator comparator clockgen ls_up ls_down
+NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists cosim typ corners test clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem writes the top of a schematic as a commented subcircuit; the sed turns it into a real one
+build/netlist/%.spice: design/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
+	rm -f $(@D)/$*.raw.spice
+	grep -q '^\.subckt $* ' $@
+
+cosim: build/cosim/chopref_cosim.vvp
+
+build/cosim/chopref_cosim.vvp: rtl/chopref_ctrl.sv rtl/chopref_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/chopref_cosim.sv rtl/chopref_ctrl.sv
+
+typ: all
+	$(PYTHON) -m chopref.typ
+
+corners: all
+	signoff run $(CONFIG)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

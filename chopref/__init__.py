@@ -1,0 +1,1 @@
+"""ullchopref benches, measurements and model."""
