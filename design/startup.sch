@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Pulls VG low until the sensed core current passes the release threshold} -200 -200 0 0 0.3 0.3 {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=VG}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=ISENSE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MS4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 200 0 0 {name=l1 lab=ISENSE}
+C {lab_pin.sym} 220 170 0 0 {name=l2 lab=ISENSE}
+C {lab_pin.sym} 220 230 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 220 200 0 0 {name=l4 lab=VSS}
+T {diode for the 0.5 uA sense copy} 240 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MS3 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 200 0 0 {name=l5 lab=ISENSE}
+C {lab_pin.sym} 420 170 0 0 {name=l6 lab=S}
+C {lab_pin.sym} 420 230 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 420 200 0 0 {name=l8 lab=VSS}
+T {1/8 of the sense; wins over MS2 above the release current} 440 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MS2 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 420 -30 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=S}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
+T {weak pull-up, about 0.1 uA} 440 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MS1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 0 0 0 {name=l13 lab=S}
+C {lab_pin.sym} 620 -30 0 0 {name=l14 lab=VG}
+C {lab_pin.sym} 620 30 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
+T {overrides the integrator output while the core is off} 640 -20 0 0 0.2 0.2 {}
+C {capa.sym} 800 0 0 0 {name=CW1 value=5f m=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l17 lab=S}
+C {lab_pin.sym} 800 30 0 0 {name=l18 lab=VSS}
+T {wire estimate} 820 -10 0 0 0.2 0.2 {}
