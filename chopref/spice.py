@@ -78,3 +78,26 @@ def run(deck_text, folder, name="run", timeout=3600):
         if low.startswith("error") or "fatal" in low or "timestep too small" in low:
             raise SimulationError(f"{deck}: {line.strip()}")
     return text
+
+
+LEAF_CELLS = ["bgr_core", "startup", "bias", "chopper", "fsa_core", "integrator", "comparator", "clockgen",
+              "ls_up", "ls_down"]
+
+
+def bench_files(corner, folder):
+    """Model header and cell netlist paths: signoff's, or typical ones written into folder for a bare run."""
+    if corner["header"] and corner["netlist"]:
+        return Path(corner["header"]), Path(corner["netlist"])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(default_header(temp=corner["temp"], vdd=corner["vdd"], vcore=corner["vcore"]))
+    netlist = folder / "cells.spice"
+    lines = []
+    for cell in LEAF_CELLS:
+        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing: run make netlists")
+        lines.append(f'.include "{path}"')
+    netlist.write_text("\n".join(lines) + "\n")
+    return header, netlist

@@ -9,24 +9,23 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VG}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=ISENSE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MS4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MS4 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l1 lab=ISENSE}
 C {lab_pin.sym} 220 170 0 0 {name=l2 lab=ISENSE}
 C {lab_pin.sym} 220 230 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=VSS}
 T {diode for the 0.5 uA sense copy} 240 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MS3 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MS3 l=4u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l5 lab=ISENSE}
 C {lab_pin.sym} 420 170 0 0 {name=l6 lab=S}
 C {lab_pin.sym} 420 230 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l8 lab=VSS}
-T {1/8 of the sense; wins over MS2 above the release current} 440 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MS2 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 0 0 0 {name=l9 lab=VSS}
-C {lab_pin.sym} 420 -30 0 0 {name=l10 lab=VDD}
-C {lab_pin.sym} 420 30 0 0 {name=l11 lab=S}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-T {weak pull-up, about 0.1 uA} 440 -20 0 0 0.2 0.2 {}
+T {4 x the sense, 2 uA at the final current} 440 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RS w=0.5e-6 l=1790e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -30 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 400 30 0 0 {name=l11 lab=S}
+T {0.93 M, rppd like the core resistors, so the threshold tracks the core current over the resistor corners.
+MS3 pulls S below MS1's threshold above (VDD - 0.5 V)/RS, 60 to 80% of the final current from 1.62 to 1.98 V} 440 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MS1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l13 lab=S}
 C {lab_pin.sym} 620 -30 0 0 {name=l14 lab=VG}

@@ -12,7 +12,12 @@ module chopref_cosim (
 
   wire [4:0]  word;
   wire        hold, float, eq, inj, pol, cmp_en, ready, cal_err;
-  logic [8:0] pins_held = '0;
+  logic [8:0] pins_held;
+
+  // ivlng sets pins_in to 0 before any process waits on it, so nothing would move rst_n from x to 0
+  // and the asynchronous reset would wait for the first clock edge. The nonblocking start value lands
+  // after every process is waiting, so reset acts at time 0.
+  initial pins_held <= '0;
 
   // An adc_bridge reports x while its input crosses the band between in_low and in_high, and 0-x-1
   // would count as two clock edges. Each input keeps its last 0 or 1 instead, like a Schmitt trigger.

@@ -1,0 +1,24 @@
+* ullchopref VREF noise from 0.1 to 10 Hz, estimated from .noise without chopper folding
+*
+* The chopper moves the amplifier's own low-frequency noise up to the chop frequency, so this estimate
+* closes the core loop at DC with a noiseless, clamped bench amplifier on the taps (the clamp keeps the
+* operating point away from the solution with the mirrors off). It counts the core, its
+* start-up sense and the VREF load, and leaves out the amplifier's white noise folded down by chopping.
+
+xcore vdd 0 vg tapa tapb vref isense bgr_core
+xstart vdd 0 vg isense startup
+cload vref 0 1p
+
+vsupply vdd 0 {vdd} ac 1
+bloop vg 0 v = max(0.2, min(1.6, 0.95 - 1e4*(v(tapa) - v(tapb))))
+.nodeset v(vg)=0.95
+
+.control
+option sparse
+op
+noise v(vref) vsupply dec 20 0.1 10
+setplot noise2
+let vref_uvrms = 1e6*onoise_total
+print vref_uvrms
+.endc
+.end
