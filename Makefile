@@ -20,7 +20,7 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: design/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.raw.spice $<
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
+	sed -e '/^\*\*\.subckt/,/^\*\.[io]*pin/s/^\*+/+/' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
 	grep -q '^\.subckt $* ' $@
 

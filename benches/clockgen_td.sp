@@ -5,8 +5,8 @@ vcore vcore 0 {vcore}
 vss vss 0 0
 
 * 100 kHz core clock through ls_up, rising at 1, 11 and 21 us
-vclk clk_src 0 pulse(0 {vcore} 1u 5n 5n 4.995u 10u)
-rclk clk_src clk 1k
+vclk clk_src 0 pulse(0 {vcore} 1u 1n 1n 4.999u 10u)
+rclk clk_src clk 2k
 xup clk ck vcore vdd vss ls_up
 
 * modes: running, square wave on, comparator enabled
@@ -17,8 +17,8 @@ rinj inj vdd 1k
 rpol pol vss 1k
 rcmpen cmpen vdd 1k
 
-* bias cell stand-in, 1 uA at 1.8 V, following VDD and the rppd corner
-xrbias vdd ib vss rppd w=1u l=1670u b=0 m=1
+* bias cell stand-in, about 1 uA at 1.8 V on the rppd corner
+xrbias vdd ib vss rppd w=1u l=3500u b=0 m=1
 
 xdut ck hold float eq inj pol cmpen iap iapb ibn ibnb ian ianb ibp ibpb
 + oap oapb obn obnb oan oanb obp obpb injp injn cmpck ib vdd vss clockgen
@@ -43,7 +43,7 @@ cintp intp 0 1p
 cintn intn 0 1p
 
 * comparator on the V1 nodes, injection capacitors on INJP and INJN
-vv1 v1_src 0 0.5
+vv1 v1_src 0 0.45
 rv1p v1_src v1p 100k
 rv1n v1_src v1n 100k
 cv1p v1p 0 0.24p
@@ -54,101 +54,56 @@ cinjn injn 0 50f
 
 .control
 set num_threads=1
-save ck cmpck iap ibn ian ibp oap obn oan obp vdd
-tran 0.5n 22u 0 1n
-
-let n = length(time)
-let ind = vector(n - 1)
+save ck cmpck iap iapb ibn ibnb ian ianb ibp ibpb oap oapb obn obnb oan oanb obp obpb vdd
+* The latches and the floating ramp capacitors defeat the operating point, so the run starts
+* from zero with uic and the first period serves as settling.
+tran 1n 21.6u 0 2n uic
 let th = v(vdd)[0]/2
-let ok = 1
+set bar = b
 
-* first crossing after t0 of each listed signal, rising on sign 1 and falling on sign -1
-let t0 = 10.5u
-let sign = 1
-let s = v(ck)
-let above = sign*s gt sign*th
-let edge = above[1,n-1] * (1 - above[0,n-2]) * (time[1,n-1] ge t0)
-let k = vecmin(ind + (1 - edge)*1e12)
-if k > n
-  let ok = 0
-  let k = 0
-end
-let period_start = time[k] + (th - s[k])*(time[k+1] - time[k])/(s[k+1] - s[k])
+* period from the rising edges at 11 and 21 us, comparator edge after the second
+meas tran period_start when v(ck)=$&th rise=1 td=10.5u
+meas tran period_end when v(ck)=$&th rise=1 td=20.5u
+meas tran fire when v(cmpck)=$&th rise=1 td=20.5u
+meas tran fire_low when v(cmpck)=$&th fall=1 td=10.5u
 
-let t0 = 20.5u
-let above = sign*s gt sign*th
-let edge = above[1,n-1] * (1 - above[0,n-2]) * (time[1,n-1] ge t0)
-let k = vecmin(ind + (1 - edge)*1e12)
-if k > n
-  let ok = 0
-  let k = 0
-end
-let period_end = time[k] + (th - s[k])*(time[k+1] - time[k])/(s[k+1] - s[k])
-
-let s = v(cmpck)
-let t0 = period_end
-let above = sign*s gt sign*th
-let edge = above[1,n-1] * (1 - above[0,n-2]) * (time[1,n-1] ge t0)
-let k = vecmin(ind + (1 - edge)*1e12)
-if k > n
-  let ok = 0
-  let k = 0
-end
-let fire = time[k] + (th - s[k])*(time[k+1] - time[k])/(s[k+1] - s[k])
-
-* non-overlap after the falling edge at 16 us and the rising edge at 21 us
+* A switch is open once its NMOS gate has fallen and its PMOS gate has risen through VDD/2,
+* and closed from the first of the two opposite crossings.
 let nonoverlap = 1
 foreach bank i o
-  foreach step 1 2
-    if $step = 1
-      let t0 = 15.9u
+  foreach edge 1 2
+    if $edge = 1
+      let start = 15.9u
       set opening = ( ap bn )
       set closing = ( an bp )
     else
-      let t0 = 20.9u
+      let start = 20.9u
       set opening = ( an bp )
       set closing = ( ap bn )
     end
     let latest_open = 0
     let earliest_close = 1
-    let sign = -1
-    foreach signal $opening
-      let s = v($bank$signal)
-      let above = sign*s gt sign*th
-      let edge = above[1,n-1] * (1 - above[0,n-2]) * (time[1,n-1] ge t0)
-      let k = vecmin(ind + (1 - edge)*1e12)
-      if k > n
-        let ok = 0
-        let k = 0
-      end
-      let tx = time[k] + (th - s[k])*(time[k+1] - time[k])/(s[k+1] - s[k])
-      let latest_open = (latest_open + tx + abs(latest_open - tx))/2
+    foreach switch $opening
+      meas tran t_n when v($bank$switch)=$&th fall=1 td=$&start
+      meas tran t_p when v($bank$switch$bar)=$&th rise=1 td=$&start
+      let latest_open = (latest_open + t_n + abs(latest_open - t_n))/2
+      let latest_open = (latest_open + t_p + abs(latest_open - t_p))/2
     end
-    let sign = 1
-    foreach signal $closing
-      let s = v($bank$signal)
-      let above = sign*s gt sign*th
-      let edge = above[1,n-1] * (1 - above[0,n-2]) * (time[1,n-1] ge t0)
-      let k = vecmin(ind + (1 - edge)*1e12)
-      if k > n
-        let ok = 0
-        let k = 0
-      end
-      let tx = time[k] + (th - s[k])*(time[k+1] - time[k])/(s[k+1] - s[k])
-      let earliest_close = (earliest_close + tx - abs(earliest_close - tx))/2
+    foreach switch $closing
+      meas tran t_n when v($bank$switch)=$&th rise=1 td=$&start
+      meas tran t_p when v($bank$switch$bar)=$&th fall=1 td=$&start
+      let earliest_close = (earliest_close + t_n - abs(earliest_close - t_n))/2
+      let earliest_close = (earliest_close + t_p - abs(earliest_close - t_p))/2
     end
     let gap = earliest_close - latest_open
     let nonoverlap = (nonoverlap + gap - abs(nonoverlap - gap))/2
   end
 end
 
-if ok > 0
-  let td_ns = 1e9*(fire - period_end)
-  let td_ratio = (fire - period_end)/(period_end - period_start)
-  let nonoverlap_ns = 1e9*nonoverlap
-  print td_ratio td_ns nonoverlap_ns
-else
-  echo "error: a clock edge is missing"
-end
+let td_ns = 1e9*(fire - period_end)
+let td_ratio = (fire - period_end)/(period_end - period_start)
+let nonoverlap_ns = 1e9*nonoverlap
+let cmpck_high_ns = 1e9*(fire_low - period_start)
+print td_ratio td_ns nonoverlap_ns cmpck_high_ns
 .endc
 .end

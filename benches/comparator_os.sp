@@ -1,12 +1,12 @@
-* comparator input offset by bisection at 0.5 V common mode
+* comparator input offset by bisection at the 0.45 V common mode of V1
 
 vdd vdd 0 {vdd}
 vcore vcore 0 {vcore}
 vss vss 0 0
 
 * inputs through the FSA node impedance
-vp inp_src 0 dc 0.5
-vn inn_src 0 dc 0.5
+vp inp_src 0 dc 0.45
+vn inn_src 0 dc 0.45
 rp inp_src inp 100k
 rn inn_src inn 100k
 cp inp 0 0.24p
@@ -21,7 +21,7 @@ xload q qcore vcore vdd vss ls_down
 
 .control
 set num_threads=1
-let vcm = 0.5
+let vcm = 0.45
 let low = -20m
 let high = 20m
 

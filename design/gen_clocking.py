@@ -125,6 +125,14 @@ class Sheet:
         self.n(f"{name}na", y, a, "VSS", WN, LN, note)
         self.n(f"{name}nb", y, b, "VSS", WN, LN)
 
+    def nor3(self, name, a, b, c, y, note="logic minimum"):
+        self.p(f"{name}pa", f"{name}_x", a, "VDD", "3u", LP, "stack of three")
+        self.p(f"{name}pb", f"{name}_z", b, f"{name}_x", "3u", LP)
+        self.p(f"{name}pc", y, c, f"{name}_z", "3u", LP)
+        self.n(f"{name}na", y, a, "VSS", WN, LN, note)
+        self.n(f"{name}nb", y, b, "VSS", WN, LN)
+        self.n(f"{name}nc", y, c, "VSS", WN, LN)
+
     def aoi22(self, name, a1, a2, b1, b2, y, note="y = !(a1 a2 + b1 b2)"):
         self.p(f"{name}pa1", f"{name}_x", a1, "VDD", "2u", LP, note)
         self.p(f"{name}pa2", f"{name}_x", a2, "VDD", "2u", LP)
@@ -154,7 +162,7 @@ def chopper():
         sheet.n(f"MN{x}{y}", y, f"S{x}{y}", x, "1u", "0.45u",
                 "short and narrow for little channel charge, conducts at the 0.23 V taps")
         sheet.p(f"MP{x}{y}", y, f"S{x}{y}B", x, "1u", "0.45u",
-                "matches the NMOS overlap, conducts at the 0.9 V Gm5 outputs")
+                "matches the NMOS overlap, carries the Gm5 outputs above 0.5 V")
 
     sheet.section("wire estimates")
     for net in ("A", "B", "P", "N"):
@@ -170,28 +178,32 @@ def comparator():
     sheet.inv("MI1", "CK", "CKB", "drives tail and four resets", wn="1u", wp="2u")
 
     sheet.section("StrongARM, PMOS input")
-    sheet.p("MT", "T", "CKB", "VDD", "4u", "0.4u", "tail switch, stays in triode")
-    sheet.p("M1", "X1", "INP", "T", "4u", "4u",
-            "16 um2 for 1.6 mV sigma, narrow to keep Cgd kickback low")
-    sheet.p("M2", "X2", "INN", "T", "4u", "4u",
-            "16 um2 for 1.6 mV sigma, narrow to keep Cgd kickback low")
-    sheet.p("M3", "OUTP", "OUTN", "X1", "2u", "0.5u", "latch, well above input gain")
-    sheet.p("M4", "OUTN", "OUTP", "X2", "2u", "0.5u", "latch, well above input gain")
-    sheet.n("M5", "OUTP", "OUTN", "VSS", "1u", "0.5u", "latch pull-down")
-    sheet.n("M6", "OUTN", "OUTP", "VSS", "1u", "0.5u", "latch pull-down")
+    sheet.p("MT", "T", "CKB", "VDD", "8u", "0.4u", "tail switch, stays in triode")
+    sheet.p("M1", "X1", "INP", "T", "8u", "4u", "32 um2 for 1.1 mV sigma of the pair")
+    sheet.p("M2", "X2", "INN", "T", "8u", "4u", "32 um2 for 1.1 mV sigma of the pair")
+    sheet.p("M3", "OUTP", "OUTN", "X1", "4u", "1u", "latch, 4 um2 so its offset divides well below the pair's")
+    sheet.p("M4", "OUTN", "OUTP", "X2", "4u", "1u", "latch, 4 um2 so its offset divides well below the pair's")
+    sheet.n("M5", "OUTP", "OUTN", "VSS", "2u", "1u", "latch pull-down, 2 um2")
+    sheet.n("M6", "OUTN", "OUTP", "VSS", "2u", "1u", "latch pull-down, 2 um2")
 
     sheet.section("reset to VSS while CK is low")
     for node, name in (("OUTP", "MR1"), ("OUTN", "MR2"), ("X1", "MR3"), ("X2", "MR4")):
         sheet.n(name, node, "CKB", "VSS", "0.5u", "0.45u", "minimum, resets within the low half")
 
+    # Equal inverters isolate OUTP and OUTN from the SR latch, whose input load depends on its state
+    # and would otherwise bias the regeneration toward the last decision.
+    sheet.section("output buffers")
+    sheet.inv("MBP", "OUTP", "OUTPB", "equal loads on OUTP and OUTN")
+    sheet.inv("MBN", "OUTN", "OUTNB", "equal loads on OUTP and OUTN")
+
+    # Q = NAND(OUTNB, QB), QB = NAND(OUTPB, Q); OUTN rises when INP is above INN
     sheet.section("SR latch, holds Q between decisions")
-    # Q = NOR(OUTP, QB), QB = NOR(OUTN, Q); OUTN rises when INP is above INN
-    sheet.nor2("MQ", "OUTP", "QB", "Q", note="NOR latch, minimum")
-    sheet.nor2("MQB", "OUTN", "Q", "QB", note="NOR latch, minimum")
+    sheet.nand2("MQ", "OUTNB", "QB", "Q", note="NAND latch, minimum")
+    sheet.nand2("MQB", "OUTPB", "Q", "QB", note="NAND latch, minimum")
     sheet.inv("MD", "QB", "QD", "matches the load on Q")
 
     sheet.section("wire estimates")
-    for net in ("T", "X1", "X2", "OUTP", "OUTN", "Q", "QB"):
+    for net in ("T", "X1", "X2", "OUTP", "OUTN", "OUTPB", "OUTNB", "Q", "QB"):
         sheet.wire(net)
     return sheet.write()
 
@@ -258,9 +270,9 @@ def clockgen():
     sheet.nor2("MP2", "CKI", "P1D", "P2")
     for phase in ("P1", "P2"):
         sheet.inv(f"MD{phase}a", phase, f"{phase}DB", "long channel for the non-overlap delay",
-                  wn="0.5u", wp="0.5u", ln="4u", lp="4u")
+                  wn="0.5u", wp="0.5u", ln="2.5u", lp="2.5u")
         sheet.inv(f"MD{phase}b", f"{phase}DB", f"{phase}D", "long channel for the non-overlap delay",
-                  wn="0.5u", wp="0.5u", ln="4u", lp="4u")
+                  wn="0.5u", wp="0.5u", ln="2.5u", lp="2.5u")
 
     # EQ closes A-N (or A-P) only after B-N (or B-P) has opened.
     sheet.section("EQ break before make")
@@ -304,39 +316,46 @@ def clockgen():
     sheet.inv("MJN1", "JN", "JNB")
     sheet.inv("MJN2", "JNB", "INJN", "drives the injection capacitors", wn="1u", wp="2u")
 
-    # A sink current discharges CA (24 units) through the low half of CK and CB (one unit)
-    # from the rising edge on. CB reaches the voltage left on CA after T/48 of the period,
-    # and the logic delay after the comparator makes up the rest of T/46. Both ramps follow
-    # the same voltage path, so the sink's output conductance drops out of the ratio.
+    # The sink discharges CA (26.3 units) through the low half and CB (one unit) from the rising
+    # edge on, so CB crosses the voltage left on CA at a fixed share of the period whatever the
+    # current. The CA units cover the comparator gate on CB (about 7% of a unit) and its 13 ns
+    # delay, which leaves td at T/46. NMOS switches hold S near
+    # VDD - VGS, so the sink sees the same voltage on both ramps and CA has a DC path while CK is low.
     sheet.section("period-ratio delay: bias", columns=4)
-    sheet.n("MB0", "IB", "IB", "VSS", "2u", "4u", "1 uA diode, long for matching", ng=1)
+    sheet.n("MB0", "IB", "IB", "VSS", "2u", "4u", "1 uA diode, long for matching")
     sheet.n("MB1", "S", "IB", "VSS", "1u", "4u", "0.5 uA ramp sink")
     sheet.n("MB2", "TT", "IB", "VSS", "8u", "4u", "4 uA comparator tail while enabled", ng=2)
 
     sheet.section("period-ratio delay: capacitors", columns=4)
-    sheet.mim("CA[23:0]", "CA", "VDD", "11u", "11u", "24 units hold the low half")
+    sheet.mim("CA[25:0]", "CA", "VDD", "11u", "11u", "26 units hold the low half")
+    sheet.mim("CA26", "CA", "VDD", "6u", "6u", "a third of a unit trims the ratio to T/46")
     sheet.mim("CB1", "CB", "VDD", "11u", "11u", "one unit ramps from the rising edge")
 
     sheet.section("period-ratio delay: switches", columns=4)
-    sheet.p("MSA", "S", "CKI", "CA", "1u", "0.4u", "sink into CA while CK is low")
-    sheet.p("MSB", "S", "CKB", "CB", "1u", "0.4u", "sink into CB while CK is high")
+    sheet.n("MSA", "CA", "CKB", "S", "1u", "0.45u", "sink into CA while CK is low")
+    sheet.n("MSB", "CB", "CKI", "S", "1u", "0.45u", "sink into CB while CK is high")
     sheet.p("MRB", "CB", "CKI", "VDD", "1u", "0.4u", "CB reset while CK is low")
-    sheet.p("MRA", "CA", "RSTB", "VDD", "2u", "0.4u", "CA reset after the falling edge, 4 pF in a few ns")
-    sheet.nor2("MRS", "CKI", "P2", "RST", note="high from the falling edge until P2 rises")
-    sheet.inv("MRS1", "RST", "RSTB", "drives the CA reset", wn="0.5u", wp="1u")
+    sheet.p("MRA", "CA", "RSTB", "VDD", "1u", "0.4u", "CA reset from the decision to the falling edge")
+    sheet.nand2("MRS", "CKI", "FIRED", "RSTB")
 
     sheet.section("period-ratio delay: comparator", columns=4)
-    sheet.n("MCA", "RD", "CB", "TC", "4u", "2u", "8 um2 keeps the offset near 1 ns of ramp")
-    sheet.n("MCB", "RO", "CA", "TC", "4u", "2u", "8 um2 keeps the offset near 1 ns of ramp")
-    sheet.p("MLA", "RD", "RD", "VDD", "2u", "1u", "mirror load")
-    sheet.p("MLB", "RO", "RD", "VDD", "2u", "1u", "mirror load")
+    sheet.n("MCA", "RD", "CB", "TC", "2u", "1u", "small gate, a few % of the CB unit")
+    sheet.n("MCB", "RO", "CA", "TC", "2u", "1u", "matches MCA")
+    sheet.p("MLA", "RD", "RD", "VDD", "1u", "0.4u", "mirror load")
+    sheet.p("MLB", "RO", "RD", "VDD", "1u", "0.4u", "mirror load")
     sheet.n("MCE", "TC", "EN", "TT", "2u", "0.45u", "tail enable")
     sheet.p("MCR", "RO", "EN", "VDD", "0.5u", "0.4u", "holds RO high while disabled")
     sheet.inv("MCO", "RO", "FIREP", "first-stage output to logic")
 
+    # CA is reset only after a decision, so a CA left low at power-up would never let the comparator
+    # fire. CB falling past this inverter's threshold sets the latch anyway and breaks that lock.
+    sheet.section("period-ratio delay: lock breaker", columns=4)
+    sheet.inv("MCL", "CB", "CBLOW", "long channel, little current on the slow ramp",
+              wn="0.5u", wp="0.5u", ln="4u", lp="4u")
+
     sheet.section("period-ratio delay: fire latch and CMPCK", columns=4)
     sheet.nor2("MF1", "CKB", "FIREDB", "FIRED", note="NOR latch, cleared while CK is low")
-    sheet.nor2("MF2", "FIREP", "FIRED", "FIREDB", note="NOR latch, set by the comparator")
+    sheet.nor3("MF2", "FIREP", "CBLOW", "FIRED", "FIREDB", note="NOR latch, set by the comparator")
     sheet.nor2("MF3", "CKB", "FIRED", "EN", note="comparator on from the rising edge until it fires")
     sheet.nand2("MF4", "FIRED", "CMPEN", "CMPCKB")
     sheet.inv("MF5", "CMPCKB", "CMPCK", "drives the comparator clock", wn="1u", wp="2u")

@@ -10,6 +10,13 @@ PITCH_X = 300
 PITCH_Y = 240
 PER_ROW = 10
 
+# set by the operating point and by the .ac tuning of f0, span and Q
+RVCM_L = "600e-6"
+CHAIN = 12
+FIXED_V1 = "4.6e-6"
+FIXED_V2 = "9.96e-6"
+BANK_SIDE = "2.49e-6"
+
 
 class Sheet:
     def __init__(self):
@@ -36,15 +43,24 @@ class Sheet:
     def wire(self, name, node, value="2f", note="wire estimate"):
         self.add("capa", name, (node, "VSS"), dict(value=value), note)
 
-    def krummenacher(self, name, inp, inn, outp, outn, tail, w_in, l_in, w_tri, l_tri, note):
-        """PMOS pair with its own tails and two triode devices between the sources."""
+    def krummenacher(self, name, inp, inn, outp, outn, tail, w_in, l_in, w_tri, l_tri, note, bias="BP",
+                     ng_in=1, chain=1):
+        """PMOS pair with its own tails and two triode devices between the sources.
+
+        With chain > 1 each triode device is a series chain of input-sized devices, so the
+        degeneration is a plain count ratio and needs no model of threshold against length.
+        """
         sa, sb = f"S{name}A", f"S{name}B"
-        self.pmos(f"MP{name}TA", sa, "BP", "VDD", *tail, note="tail")
-        self.pmos(f"MP{name}TB", sb, "BP", "VDD", *tail, note="tail")
-        self.pmos(f"MP{name}A", outp, inp, sa, w_in, l_in, note=note)
-        self.pmos(f"MP{name}B", outn, inn, sb, w_in, l_in, note=note)
-        self.pmos(f"MP{name}R1", sa, inp, sb, w_tri, l_tri, note="triode, degeneration")
-        self.pmos(f"MP{name}R2", sa, inn, sb, w_tri, l_tri, note="triode, degeneration")
+        self.pmos(f"MP{name}TA", sa, bias, "VDD", *tail, note="tail")
+        self.pmos(f"MP{name}TB", sb, bias, "VDD", *tail, note="tail")
+        self.pmos(f"MP{name}A", outp, inp, sa, w_in, l_in, ng_in, note=note)
+        self.pmos(f"MP{name}B", outn, inn, sb, w_in, l_in, ng_in, note=note)
+        for index, gate in ((1, inp), (2, inn)):
+            nodes = [sa] + [f"R{name}{index}N{step}" for step in range(1, chain)] + [sb]
+            for step in range(chain):
+                suffix = "" if chain == 1 else f"S{step}"
+                self.pmos(f"MP{name}R{index}{suffix}", nodes[step], gate, nodes[step + 1], w_tri, l_tri, ng_in,
+                          note="triode, degeneration" if step == 0 else "")
 
     def text(self):
         out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
@@ -104,36 +120,40 @@ def instance(kind, name, pins, params, x, y, labels):
 def build():
     sheet = Sheet()
 
-    sheet.section("Bias from the 1 uA into IB: PMOS unit 1u/8u carries 31.25 nA")
+    sheet.section("Bias from the 1 uA into IB: PMOS unit 1u/8u carries 31.25 nA, NMOS fold unit 12u/4u 1 uA")
     sheet.nmos("MNIB", "IB", "IB", "VSS", "8u", "8u", note="1 uA diode, NMOS unit W/L = 1 per uA")
     sheet.nmos("MNBP", "BP", "IB", "VSS", "8u", "8u", note="1 uA")
     sheet.pmos("MPBP", "BP", "BP", "VDD", "32u", "8u", 4, note="32 PMOS units")
     sheet.pmos("MPNF", "NF", "BP", "VDD", "32u", "8u", 4, note="1 uA")
-    sheet.nmos("MNNF", "NF", "NF", "VSS", "12u", "16u", note="fold sink reference, 1.33 uA/sq")
+    sheet.nmos("MNNF", "NF", "NF", "VSS", "12u", "4u", note="fold sink reference, vdsat near 0.11 V")
     sheet.pmos("MPVCN", "VCN", "BP", "VDD", "16u", "8u", 2, note="0.5 uA")
-    sheet.nmos("MNVCN", "VCN", "VCN", "VSS", "1u", "6u", note="sets the fold nodes near 0.25 V")
+    sheet.nmos("MNVCN", "VCN", "VCN", "VSS", "1u", "7u", note="puts the fold nodes near 0.19 V")
     sheet.nmos("MNVCP", "VCP", "IB", "VSS", "8u", "8u", note="1 uA")
     sheet.pmos("MPVCP", "VCP", "VCP", "VDD", "1u", "4u", note="top cascode gate")
     sheet.nmos("MNFR", "VDD", "VCN", "FR", "2.5u", "0.5u", note="fold node replica, half a V1 cascode")
-    sheet.nmos("MNFRS", "FR", "NF", "VSS", "12u", "16u", note="1 uA")
+    sheet.nmos("MNFRS", "FR", "NF", "VSS", "12u", "4u", note="1 uA")
     sheet.pmos("MPVCM", "VCM", "BP", "VDD", "16u", "8u", 2, note="0.5 uA through RVCM")
-    sheet.rppd("RVCM", "VCM", "FR", "0.5e-6", "620e-6", note="V1 and V2 common mode 0.18 V above the fold")
+    sheet.rppd("RVCM", "VCM", "FR", "0.5e-6", RVCM_L, note="VCM 0.39 V: V1 and V2 stay below 0.42 V")
     sheet.pmos("MPVR5", "VR5", "BP", "VDD", "8u", "8u", note="0.25 uA")
-    sheet.nmos("MNVR5", "VR5", "VR5", "VSS", "2u", "4u", note="Gm5 output common mode near 0.7 V")
+    sheet.nmos("MNVR5", "VR5", "VR5", "VSS", "1u", "8u", note="0.8 V reference, outputs settle near 0.76 V")
     sheet.wire("CWVCM", "VCM", "20f", note="reference bypass")
 
     sheet.section("Gm1: PMOS pair near IC 8, drains crossed, Cgd neutralized by cut-off dummies")
     sheet.pmos("MPT1", "T1", "BP", "VDD", "896u", "8u", 112, note="28 uA tail")
-    sheet.pmos("MP1A", "F1N", "INP", "T1", "240u", "10u", 24, note="14 uA, 120 uS; area sets the CAL injection")
-    sheet.pmos("MP1B", "F1P", "INN", "T1", "240u", "10u", 24, note="14 uA, 120 uS")
-    sheet.pmos("MD1A", "F1P", "INP", "INP", "240u", "10u", 24, note="dummy: Cgd of MP1A to the other fold")
-    sheet.pmos("MD1B", "F1N", "INN", "INN", "240u", "10u", 24, note="dummy: Cgd of MP1B to the other fold")
+    sheet.pmos("MP1A", "F1N", "INP", "T1", "144u", "6u", 24,
+               note="14 uA, 120 uS; L = 6 um keeps the gate pole with 75 k of source above 300 kHz")
+    sheet.pmos("MP1B", "F1P", "INN", "T1", "144u", "6u", 24, note="14 uA, 120 uS")
+    sheet.pmos("MD1A", "F1P", "INP", "F1P", "72u", "6u", 12,
+               note="dummy, half width with both overlaps on the other fold: Cgd of MP1A, never a DC path")
+    sheet.pmos("MD1B", "F1N", "INN", "F1N", "72u", "6u", 12, note="dummy for MP1B")
     sheet.wire("CWT1", "T1", "5f")
 
     sheet.section("V1 folded cascode")
     for side in "PN":
-        sheet.nmos(f"MNF1{side}", f"F1{side}", "NF", "VSS", "168u", "16u", 14, note="14 uA fold sink")
-        sheet.nmos(f"MNT1{side}", f"F1{side}", "CM1", "VSS", "8u", "4u", note="common-mode trim, 1 uA")
+        sheet.nmos(f"MNF1{side}", f"F1{side}", "NF", "VSS", "180u", "4u", 15,
+                   note="15 uA fold sink: Gm1 plus the Krummenacher tails")
+        sheet.nmos(f"MNT1{side}", f"F1{side}", "CM1", "VSS", "6u", "1.5u",
+                   note="common-mode trim, 1 uA; small gate keeps the CM1 pole high")
         sheet.nmos(f"MNC1{side}", f"V1{side}", "VCN", f"F1{side}", "5u", "0.5u", note="cascode, 1 uA")
         sheet.pmos(f"MPC1{side}", f"V1{side}", "VCP", f"X1{side}", "4u", "0.5u", note="cascode")
         sheet.pmos(f"MPS1{side}", f"X1{side}", "BP", "VDD", "36u", "8u", 4, note="1.125 uA")
@@ -143,21 +163,24 @@ def build():
     sheet.section("V1 common-mode feedback")
     for side in "PN":
         sheet.pmos(f"MPTC1{side}", f"TC1{side}", "BP", "VDD", "8u", "8u", note="0.25 uA")
-        sheet.pmos(f"MPC1{side}S", "VSS", f"V1{side}", f"TC1{side}", "0.5u", "4u", note="small gate on V1")
-        sheet.pmos(f"MPC1{side}R", "CM1", "VCM", f"TC1{side}", "0.5u", "4u")
-    sheet.nmos("MNCM1", "CM1", "CM1", "VSS", "2u", "4u", note="0.25 uA, 1:4 to the trims")
+        sheet.pmos(f"MPC1{side}S", "VSS", f"V1{side}", f"TC1{side}", "1u", "4u",
+                   note="small gate on V1, low VSG for tail headroom at 1.62 V")
+        sheet.pmos(f"MPC1{side}R", "CM1", "VCM", f"TC1{side}", "1u", "4u")
+    sheet.nmos("MNCM1", "CM1", "CM1", "VSS", "1.35u", "1.5u",
+               note="0.25 uA, 1:4.4 to the trims, whose VDS is lower")
     sheet.wire("CWCM1", "CM1")
 
-    sheet.section("Gm4 (two units) and Gm2, Gm3 (one unit each): Krummenacher, unit 0.3 uS")
-    unit = dict(tail=("1u", "8u"), w_in="1u", l_in="4u", w_tri="0.5u", l_tri="4u")
-    double = dict(tail=("2u", "8u"), w_in="2u", l_in="4u", w_tri="1u", l_tri="4u")
-    sheet.krummenacher("G4", "V1P", "V1N", "F1P", "F1N", note="resistor across V1", **double)
-    sheet.krummenacher("G2", "V1P", "V1N", "F2N", "F2P", note="V1 to V2", **unit)
+    sheet.section("Gm4 (two units) and Gm2, Gm3 (one unit each): Krummenacher, 94 nA tails, IC near 6")
+    unit = dict(tail=("3u", "8u"), w_in="0.5u", l_in="2u", w_tri="0.5u", l_tri="2u", chain=CHAIN)
+    double = dict(tail=("6u", "8u"), w_in="1u", l_in="2u", w_tri="1u", l_tri="2u", ng_in=2, chain=CHAIN)
+    sheet.krummenacher("G4", "V1P", "V1N", "F1P", "F1N", note="resistor across V1, gm1/200", **double)
+    sheet.krummenacher("G2", "V1P", "V1N", "F2N", "F2P", note="V1 to V2, half of Gm4", **unit)
     sheet.krummenacher("G3", "V2P", "V2N", "F1P", "F1N", note="V2 to V1, inverting", **unit)
 
     sheet.section("V2 folded cascode and common-mode feedback")
     for side in "PN":
-        sheet.nmos(f"MNF2{side}", f"F2{side}", "NF", "VSS", "2u", "16u", note="0.17 uA fold sink")
+        sheet.nmos(f"MNF2{side}", f"F2{side}", "NF", "VSS", "2.8u", "4u",
+                   note="0.23 uA fold sink, trims near their 0.12 uA")
         sheet.nmos(f"MNT2{side}", f"F2{side}", "CM2", "VSS", "2u", "4u", note="common-mode trim")
         sheet.nmos(f"MNC2{side}", f"V2{side}", "VCN", f"F2{side}", "1.25u", "0.5u", note="cascode, V1 density")
         sheet.pmos(f"MPC2{side}", f"V2{side}", "VCP", f"X2{side}", "1u", "0.5u", note="cascode")
@@ -171,60 +194,60 @@ def build():
     sheet.nmos("MNCM2", "CM2", "CM2", "VSS", "1u", "4u", note="62 nA, 1:2 to the trims")
     sheet.wire("CWCM2", "CM2")
 
-    sheet.section("DC servo: V2 sensed, integrated on CSA, fed back into the V1 top cascodes")
-    sheet.krummenacher("SA", "V2P", "V2N", "SD", "V3", tail=("0.5u", "8u"), w_in="0.5u", l_in="2u",
-                       w_tri="0.5u", l_tri="16u", note="60 nS sense")
+    sheet.section("DC servo: V2 integrated on CSA, fed back as current into the V1 fold nodes")
+    sheet.krummenacher("SA", "V2P", "V2N", "SD", "V3", tail=("0.5u", "16u"), w_in="1u", l_in="4u",
+                       w_tri="0.5u", l_tri="16u", note="sense, 8 nA tails, small gates on V2")
     sheet.nmos("MNSD", "SD", "SD", "VSS", "1u", "4u", note="mirror load")
     sheet.nmos("MNSM", "V3", "SD", "VSS", "1u", "4u", note="mirror load")
-    sheet.cmim("CSA", "V3", "VSS", "73e-6", note="8 pF, servo pole near 2 kHz")
-    sheet.nmos("MNT6A", "S6A", "IB", "VSS", "1.2u", "8u", note="150 nA tail, servo range")
-    sheet.nmos("MNT6B", "S6B", "IB", "VSS", "1.2u", "8u", note="150 nA tail")
-    sheet.nmos("MN6A", "X1P", "V3", "S6A", "2u", "2u", note="0.5 uS")
-    sheet.nmos("MN6B", "X1N", "VCN", "S6B", "2u", "2u")
-    sheet.nmos("MN6R1", "S6A", "V3", "S6B", "0.5u", "12u", note="triode, degeneration")
-    sheet.nmos("MN6R2", "S6A", "VCN", "S6B", "0.5u", "12u", note="triode, degeneration")
+    sheet.cmim("CSA", "V3", "VSS", "73e-6", note="8 pF, servo crossover near 2 kHz")
+    sheet.krummenacher("S6", "V3", "VCM", "F1P", "F1N", tail=("8u", "8u"), w_in="2u", l_in="2u",
+                       w_tri="0.5u", l_tri="16u", note="0.25 uA a side, +-0.25 uA of range")
     sheet.wire("CWV3", "V3")
 
-    sheet.section("Gm5: half unit on V1, 1:19 NMOS mirrors to OUTP/OUTN (8 nS)")
-    sheet.krummenacher("G5", "V1P", "V1N", "D5A", "D5B", tail=("0.5u", "8u"), w_in="0.5u", l_in="4u",
-                       w_tri="0.5u", l_tri="8u", note="0.15 uS core")
-    sheet.nmos("MND5A", "D5A", "D5A", "VSS", "9.5u", "1u", 19, note="19 units, short for speed")
-    sheet.nmos("MND5B", "D5B", "D5B", "VSS", "9.5u", "1u", 19, note="19 units")
-    sheet.nmos("MNO5A", "OUTP", "D5A", "VSS", "0.5u", "1u", note="one unit")
-    sheet.nmos("MNO5B", "OUTN", "D5B", "VSS", "0.5u", "1u", note="one unit")
-    sheet.pmos("MPO5A", "OUTP", "CM5", "VDD", "0.5u", "2u", note="1:24 of MPCM5")
-    sheet.pmos("MPO5B", "OUTN", "CM5", "VDD", "0.5u", "2u")
+    sheet.section("Gm5: one Gm2 unit on V1, 18:1 NMOS mirrors to OUTP/OUTN (8 nS)")
+    sheet.krummenacher("G5", "V1P", "V1N", "D5A", "D5B", note="0.15 uS a side", **unit)
+    sheet.nmos("MND5A", "D5A", "D5A", "VSS", "9u", "2u", 18, note="18 units")
+    sheet.nmos("MND5B", "D5B", "D5B", "VSS", "9u", "2u", 18, note="18 units")
+    sheet.nmos("MNO5A", "OUTP", "D5A", "VSS", "0.5u", "2u", note="one unit")
+    sheet.nmos("MNO5B", "OUTN", "D5B", "VSS", "0.5u", "2u", note="one unit")
+    sheet.pmos("MPO5A", "OUTP", "CM5", "VDD", "3u", "2u", note="1:4 of MPCM5, balanced at 2/3 of the CMFB range")
+    sheet.pmos("MPO5B", "OUTN", "CM5", "VDD", "3u", "2u")
     sheet.pmos("MPCM5", "CM5", "CM5", "VDD", "12u", "2u", note="output common-mode diode")
     for side, node in (("A", "OUTP"), ("B", "OUTN")):
-        sheet.nmos(f"MNTO5{side}", f"TO5{side}", "IB", "VSS", "0.5u", "24u", note="20 nA tail")
-        sheet.nmos(f"MNO5{side}S", "VDD", node, f"TO5{side}", "2u", "1u", note="weak inversion, low VGS")
-        sheet.nmos(f"MNO5{side}R", "CM5", "VR5", f"TO5{side}", "2u", "1u")
+        sheet.nmos(f"MNTO5{side}", f"TO5{side}", "IB", "VSS", "0.5u", "24u", note="16 nA tail")
+        sheet.nmos(f"MNO5{side}S", "VDD", node, f"TO5{side}", "24u", "1u",
+                   note="wide: low VGS keeps the tail saturated")
+        sheet.nmos(f"MNO5{side}R", "CM5", "VR5", f"TO5{side}", "24u", "1u")
     for node in ("D5A", "D5B", "CM5", "OUTP", "OUTN"):
         sheet.wire(f"CW{node}", node)
 
-    sheet.section("Gm5 coarse path: dead zone above 150 mV on V1, push-pull into OUTP/OUTN")
+    sheet.section("Gm5 coarse path: dead zone on V1, push-pull into OUTP/OUTN")
     sheet.krummenacher("K", "V1P", "V1N", "KA", "KB", tail=("2u", "8u"), w_in="1u", l_in="4u",
                        w_tri="0.5u", l_tri="12u", note="62 nA a side")
     for side, out, other in (("A", "OUTP", "OUTN"), ("B", "OUTN", "OUTP")):
-        sheet.nmos(f"MNKS{side}", f"K{side}", "IB", "VSS", "0.68u", "8u", note="85 nA threshold")
+        sheet.nmos(f"MNKS{side}", f"K{side}", "IB", "VSS", "0.9u", "8u", note="90 nA threshold, 40% above rest")
         sheet.nmos(f"MNKD{side}", f"K{side}", f"K{side}", "VSS", "1u", "1u", note="excess only")
-        sheet.nmos(f"MNKO{side}", out, f"K{side}", "VSS", "1u", "1u", note="sinks")
+        sheet.nmos(f"MNKO{side}", out, f"K{side}", "VSS", "2u", "1u", note="sinks twice the excess")
         sheet.nmos(f"MNKX{side}", f"PK{side}", f"K{side}", "VSS", "1u", "1u")
         sheet.pmos(f"MPKD{side}", f"PK{side}", f"PK{side}", "VDD", "2u", "1u")
-        sheet.pmos(f"MPKO{side}", other, f"PK{side}", "VDD", "2u", "1u", note="sources")
+        sheet.pmos(f"MPKO{side}", other, f"PK{side}", "VDD", "4u", "1u", note="sources twice the excess")
 
     sheet.section("Injection and fixed resonator capacitance")
-    sheet.cmim("CINJP", "INJP", "INP", "1.14e-6", note="2.1 fF, kit minimum")
-    sheet.cmim("CINJN", "INJN", "INN", "1.14e-6", note="2.1 fF, kit minimum")
+    sheet.cmim("CINJP", "INJP", "INP", "1.42e-6", note="3.25 fF")
+    sheet.cmim("CINJPX", "INJN", "INP", "1.14e-6",
+               note="2.13 fF from the opposite phase: a net 1.1 fF, half the kit minimum, for 170 mV at V1")
+    sheet.cmim("CINJN", "INJN", "INN", "1.42e-6", note="3.25 fF")
+    sheet.cmim("CINJNX", "INJP", "INN", "1.14e-6", note="2.13 fF from the opposite phase")
     for side in "PN":
-        sheet.cmim(f"CF1{side}", f"V1{side}", "VSS", "11e-6", note="fixed part of C0")
-        sheet.cmim(f"CF2{side}", f"V2{side}", "VSS", "13e-6", note="V2 has fewer gates")
+        sheet.cmim(f"CF1{side}", f"V1{side}", "VSS", FIXED_V1, note="fixed part of C0")
+        sheet.cmim(f"CF2{side}", f"V2{side}", "VSS", FIXED_V2,
+                   note="V2 has fewer gates, so more fixed capacitance")
 
-    sheet.section("Tuning banks: 2.6 um unit cap_cmim (10.6 fF), one instance per unit")
+    sheet.section(f"Tuning banks: {BANK_SIDE} cap_cmim unit, one instance per unit")
     for node in ("V1P", "V1N", "V2P", "V2N"):
         for bit in range(5):
             bottom = f"B{node}{bit}"
-            sheet.cmim(f"C{node}{bit}", node, bottom, "2.6e-6", count=2 ** bit,
+            sheet.cmim(f"C{node}{bit}", node, bottom, BANK_SIDE, count=2 ** bit,
                        note=f"bit {bit}" if node == "V1P" else "")
             sheet.nmos(f"MS{node}{bit}", bottom, f"W{bit}", "VSS", f"{0.5 * 2 ** bit:g}u", "0.45u",
                        note="width scales with the bit" if node == "V1P" and bit == 0 else "")
