@@ -31,13 +31,15 @@ build/cosim/chopref_cosim.vvp: rtl/chopref_ctrl.sv rtl/chopref_cosim.sv
 	iverilog -g2012 -o $@ rtl/chopref_cosim.sv rtl/chopref_ctrl.sv
 
 typ: all
-	$(PYTHON) -m chopref.typ
+	$(PYTHON) -m chopref.powerup
 
 corners: all
 	signoff run $(CONFIG)
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	@echo 'Open items (signoff/pending):'
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 clean:

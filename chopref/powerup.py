@@ -10,6 +10,10 @@ from chopref.spice import ROOT, SimulationError
 PERIOD = 10e-6
 CYCLES = 150
 WINDOW = (130, 150)
+# A 100 ns step can land inside a regenerative edge (level shifter, fire latch) and stall the
+# solver with 'timestep too small'; 50 ns costs about 13% more time.
+MAX_STEP = 50e-9
+CPU_SECONDS = 4 * 3600
 VVP = ROOT / "build" / "cosim" / "chopref_cosim.vvp"
 TOP = ROOT / "design" / "ullchopref.spice"
 
@@ -32,7 +36,7 @@ PROBES = {
 WORD_BITS = ["cal_out4", "cal_out3", "cal_out2", "cal_out1", "cal_out0"]
 
 
-def deck(corner, header, netlist, waves, cal_in=None, stop_cycles=CYCLES):
+def deck(corner, header, netlist, waves, cal_in=None, stop_cycles=CYCLES, max_step=MAX_STEP):
     vdd, vcore = corner["vdd"], corner["vcore"]
     override = "0" if cal_in is None else f"{vcore}"
     bits = [0] * 5 if cal_in is None else [(cal_in >> (4 - index)) & 1 for index in range(5)]
@@ -46,7 +50,8 @@ def deck(corner, header, netlist, waves, cal_in=None, stop_cycles=CYCLES):
 .include "{TOP}"
 .model chopref_logic d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=0.5n
 
-* supplies: VCORE is up first, VDD ramps in 10 us
+* supplies: VCORE is up first, VDD ramps in 10 us from a discharged circuit
+.ic v(vcore)={vcore} v(vcore_in)={vcore}
 vcore_src vcore_in 0 {vcore}
 rcore vcore_in vcore 1
 vsupply vdd_in 0 pwl(0 0 10u {vdd})
@@ -70,7 +75,7 @@ xtop vdd vcore 0 vref clk rst_n cal_ovr cal_in4 cal_in3 cal_in2 cal_in1 cal_in0
 
 .control
 save {probes}
-tran 20n {stop_cycles * PERIOD} 0 100n
+tran 20n {stop_cycles * PERIOD} 0 {max_step:g} uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -124,7 +129,8 @@ def main(argv=None):
         raise SimulationError(f"{VVP} is missing: run make cosim")
 
     waves = folder / "powerup.txt"
-    spice.run(deck(corner, header, netlist, waves, args.cal_in, args.cycles), folder, "powerup", timeout=3600)
+    spice.run(deck(corner, header, netlist, waves, args.cal_in, args.cycles), folder, "powerup",
+              timeout=CPU_SECONDS)
     table = measure.read_table(waves)
     if table["time"][-1] < args.cycles * PERIOD * 0.999:
         raise SimulationError(f"transient stopped at {table['time'][-1]:g} s")

@@ -134,9 +134,18 @@ def build():
     sheet.nmos("MNFRS", "FR", "NF", "VSS", "12u", "4u", note="1 uA")
     sheet.pmos("MPVCM", "VCM", "BP", "VDD", "16u", "8u", 2, note="0.5 uA through RVCM")
     sheet.rppd("RVCM", "VCM", "FR", "0.5e-6", RVCM_L, note="VCM 0.39 V: V1 and V2 stay below 0.42 V")
-    sheet.pmos("MPVR5", "VR5", "BP", "VDD", "8u", "8u", note="0.25 uA")
-    sheet.nmos("MNVR5", "VR5", "VR5", "VSS", "1u", "8u", note="0.8 V reference, outputs settle near 0.76 V")
+    # VR5 sits one core-mirror VSG below VDD, as VG does, so Ci settles with almost no voltage
+    # across it. It starts uncharged at power-up, and the loop then needs no slewing to reach VG.
+    sheet.nmos("MNVR5", "VR5", "IB", "VSS", "2u", "8u", note="0.25 uA")
+    sheet.pmos("MPVR5", "VR5", "VR5", "VDD", "2u", "6u",
+               note="same current density as the core mirrors, so VR5 tracks VG")
     sheet.wire("CWVCM", "VCM", "20f", note="reference bypass")
+
+    sheet.section("BP start-up kick: pulls BP down until NF is up, because BP carries 40 pF of gates")
+    sheet.nmos("MNBK", "BP", "BK", "VSS", "1u", "4u", note="about 10 uA with BK at VDD")
+    sheet.pmos("MPBKU", "BK", "VSS", "VDD", "0.5u", "40u", note="weak pull-up, a few nA")
+    sheet.nmos("MNBKS", "BK", "NF", "VSS", "2u", "1u", note="releases the kick once NF passes VTH")
+    sheet.wire("CWBK", "BK")
 
     sheet.section("Gm1: PMOS pair near IC 8, drains crossed, Cgd neutralized by cut-off dummies")
     sheet.pmos("MPT1", "T1", "BP", "VDD", "896u", "8u", 112, note="28 uA tail")
@@ -221,16 +230,35 @@ def build():
     for node in ("D5A", "D5B", "CM5", "OUTP", "OUTN"):
         sheet.wire(f"CW{node}", node)
 
+    sheet.section("Gm5 output catch: sources 2 uA into an output that sits 140 mV or more below VR5")
+    for side, node in (("A", "OUTP"), ("B", "OUTN")):
+        sheet.nmos(f"MNQT{side}", f"QT{side}", "IB", "VSS", "2u", "8u", note="0.25 uA tail")
+        sheet.nmos(f"MNQR{side}", f"QX{side}", "VR5", f"QT{side}", "1u", "1u", note="reference side")
+        sheet.nmos(f"MNQS{side}", "VDD", node, f"QT{side}", "16u", "1u", note="16:1 width, 140 mV offset")
+        sheet.pmos(f"MPQK{side}", f"QX{side}", "BP", "VDD", "6u", "8u", note="187 nA threshold, 75% of the tail")
+        sheet.pmos(f"MPQD{side}", f"QX{side}", f"QX{side}", "VDD", "1u", "1u", note="excess only")
+        sheet.pmos(f"MPQ{side}", node, f"QX{side}", "VDD", "32u", "1u", note="32 times the excess")
+        sheet.wire(f"CWQT{side}", f"QT{side}")
+        sheet.wire(f"CWQX{side}", f"QX{side}")
+
     sheet.section("Gm5 coarse path: dead zone on V1, push-pull into OUTP/OUTN")
     sheet.krummenacher("K", "V1P", "V1N", "KA", "KB", tail=("2u", "8u"), w_in="1u", l_in="4u",
                        w_tri="0.5u", l_tri="12u", note="62 nA a side")
     for side, out, other in (("A", "OUTP", "OUTN"), ("B", "OUTN", "OUTP")):
-        sheet.nmos(f"MNKS{side}", f"K{side}", "IB", "VSS", "0.9u", "8u", note="90 nA threshold, 40% above rest")
+        sheet.nmos(f"MNKS{side}", f"K{side}", "IB", "VSS", "1.1u", "8u",
+                   note="110 nA threshold: acts only with V1 near its clamps")
         sheet.nmos(f"MNKD{side}", f"K{side}", f"K{side}", "VSS", "1u", "1u", note="excess only")
-        sheet.nmos(f"MNKO{side}", out, f"K{side}", "VSS", "2u", "1u", note="sinks twice the excess")
+        sheet.nmos(f"MNKO{side}", out, f"K{side}", "VSS", "0.5u", "1u",
+                   note="half the excess: VG slews near 1 mV/us, slow enough to stop without ringing")
         sheet.nmos(f"MNKX{side}", f"PK{side}", f"K{side}", "VSS", "1u", "1u")
         sheet.pmos(f"MPKD{side}", f"PK{side}", f"PK{side}", "VDD", "2u", "1u")
-        sheet.pmos(f"MPKO{side}", other, f"PK{side}", "VDD", "4u", "1u", note="sources twice the excess")
+        sheet.pmos(f"MPKO{side}", other, f"PK{side}", "VDD", "1u", "1u", note="sources half the excess")
+
+    # With V1 at VDD every degeneration chain gated by V1 is off and its inner nodes float above VDD,
+    # which stalls the solver when V1 leaves the rail. The clamps keep V1 below about 1.2 V.
+    sheet.section("V1 upper clamps: off below 0.9 V, so the CAL swing of 0.6 V peak never reaches them")
+    sheet.pmos("MPCL1P", "VSS", "VCM", "V1P", "4u", "1u", note="sinks V1P above VCM + VTP")
+    sheet.pmos("MPCL1N", "VSS", "VCM", "V1N", "4u", "1u")
 
     sheet.section("Injection and fixed resonator capacitance")
     sheet.cmim("CINJP", "INJP", "INP", "1.42e-6", note="3.25 fF")

@@ -15,3 +15,85 @@ transients at tt, slow_cold and fast_hot (startup cell with the core and a bench
 releases at a sense current of 0.29 to 0.46 uA against a final 0.5 uA, which is 60 to 84% and not
 the 90% that the plan asked for. The coarse path of Gm5 covers the slewing that the plan's 90% was
 meant to avoid (design review R7), and the row settle judges the result.
+
+## Gm5 output common mode took about a millisecond to form
+
+Cause. The integrator inputs carry 40 pF (Ci and its twin on INP), and the only current that could
+lift them from 0 V at power-up was the Gm5 common-mode loop, which has about 10 nA of range. With INP
+near 0 V the integrator's NMOS pair was cut off on one side and pulled VG down, so the core ran to
+VREF = 1.7 V before the loop could act (whole-circuit power-up, schematic, tt).
+
+Fix. A catch in fsa_core sources up to 2 uA into either Gm5 output while it sits 140 mV or more below VR5.
+Each side has its own 16:1 pair and an excess-only mirror, so the catch is off at the settled common
+mode (the fsa_cmfb bench still reads out_cm = 0.761 V).
+
+## The FSA's PMOS bias line charged for 20 us
+
+Cause. BP carries about 40 pF of PMOS gates (Gm1's tail alone is 896 um wide), and the 1 uA diode
+pulled it down at 1 uA, so VR5, the fold sinks and the catch above were late by 10 to 20 us.
+
+Fix. A kick device pulls BP down while VR5 is below the NMOS threshold and is released by VR5. A first
+version stacked the kick under a switch, and its floating middle node stopped the transient solver at
+the clock edge. The kick is now one device driven by a weak pull-up.
+
+## V1 rails left the degeneration chains floating and stopped the solver
+
+Cause. During start-up V1 went to VDD. Every Krummenacher chain gated by V1 then turned off, its inner
+nodes floated to about 2.0 V, above VDD, and ngspice reported "timestep too small" when V1 came back.
+
+Fix. Two PMOS clamps from V1P and V1N to VSS, gated by VCM, hold V1 below about 1.3 V. They stay off
+at the CAL swing (0.6 V peak), and fsa_ac moved by less than 0.3% in f0.
+
+## The integrator drove VG the wrong way while its inputs were below their range
+
+Cause. At power-up Ci is uncharged, so INN follows VG (about 0.9 V) while INP sits near 0 V. The
+integrator reads this as a large error and pulls VG down, and the core current ran to three times its
+final value before the Gm5 outputs reached their common mode.
+
+Fix. The start-up cell now also clamps the core current: a copy of the sense current into a 0.8 MOhm
+rppd turns on a PMOS that pulls VG up above about 1.5 times the final current.
+
+## Ci started 0.16 V away from its settled voltage
+
+Cause. With the Gm5 outputs settling near 0.76 V and VG near 0.92 V, Ci has to hold about 0.16 V in
+RUN, but it starts uncharged at power-up. The loop could charge it only through Gm5, so even with the
+catch and the clamp above VREF stayed near 1.07 V for more than 200 us.
+
+Fix. VR5 is now taken one mirror VSG below VDD, from a PMOS diode at the core mirrors' current
+density, so the Gm5 outputs settle at 0.88 V, about 30 mV below VG, and Ci needs almost no charge. A
+CM reference that follows VDD as VG does also keeps a supply step common to both integrator inputs.
+
+## The coarse path of Gm5 drove a limit cycle
+
+Cause. With its threshold at 90 nA and an output of twice the excess, the coarse path moved VG at
+about 5 mV/us as soon as V1 left about 0.3 V. The FSA and the demodulator answer a few microseconds
+late, so VREF overshot by more than the dead zone and the path fired the other way: VREF cycled
+between 560 and 640 mV with a period of about 15 us (whole-circuit run at tt, word 10000 held).
+
+Fix. The threshold is now 110 nA and the output half the excess, so the path acts only with V1 near
+its clamps and moves VG near 1 mV/us, the rate that the design review asked for.
+
+## The whole-circuit transient costs far more CPU than the plan's budget
+
+Cause. The plan allows 3 CPU-minutes for 40 periods and 15 for the 150-cycle power-up. The first
+whole-circuit runs took about 48 CPU-s a period. Three things add up. Any XSPICE device in the deck
+makes ngspice cut trtol from 7 to 1 for the whole circuit, which about doubles the time points. Each
+clock edge starts about 280 steps of 50 ps through the level shifters and clockgen, and the td ramp
+and its comparator add 200 more. The 576 npn13G2 units and about 500 PSP devices make each Newton
+iteration cost about 6 ms, and the HBTs alone take 40% of the load time (a run with the units merged
+into two m= instances, kept out of the design because it shares one mismatch draw).
+
+Fix, in part. `set xtrtol=7` restores ngspice's analog default (spice.py for command benches, the
+`[spice]` init for decks), and the power-up starts with `uic` from a discharged circuit, which skips
+an operating point that failed and cost about 35 s. Larger trtol (20 and 70) was tried and stalled the
+solver more often. The power-up still costs about 35 CPU-s a cycle at tt, so the 15-minute budget is
+missed by about six times, and the mismatch, tempco and supply-step benches are not run in CI.
+
+## The solver stalls at clock edges and at the td comparator's decision
+
+Cause. Whole-circuit transients stop with "timestep too small" at a CLK edge or at the fire of the td
+comparator (217 ns after the rising edge), with the Q1 units named as the element in trouble. The
+same stop came with Q1 replaced by plain diodes, and with the XSPICE logic replaced by sources, so
+neither the HBT model nor the cosimulation is the cause. Which run stops, and where, changes with the
+maximum step, trtol and abstol. With the supply fed through 1 mOhm instead of 1 Ohm, the run that
+stopped at 10.2 us went on.

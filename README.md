@@ -1,0 +1,82 @@
+# ullchopref
+
+ullchopref is a 0.6 V chopper-stabilized bandgap reference in IHP SG13G2 for the thermal-sensor and
+droop-monitor ADCs. The core is a current-mode Banba bandgap on the 1.8 V auxiliary rail. Its error
+amplifier is a frequency-selective amplifier (FSA) whose resonance is tuned to the 100 kHz chop clock
+at power-up by a 5-bit SAR, so the spread of VREF is set by the npn13G2 diodes, the rppd resistors and
+the mirror ratios rather than by amplifier offset. The control logic runs on the 1.2 V core rail.
+
+```
+ VDD ─┬──────────┬──────────┬────────── bias ──> FSA, integrator, comparator, clockgen
+      M1         M2         M3  gates = VG
+      │A         │B         ├── VREF ── R3 ── VSS
+   R1a┤       R2a┤
+ TAPA─┤       TAPB┤   R0          startup (release and over-current clamp) ──> VG
+   R1b┤  Q1     R2b┤  Q2
+      VSS  x64  VSS    x512
+
+ TAPA,TAPB ─> chopper ─> fsa_core: Gm1 ─> V1 (bank) <─Gm2,Gm3─> V2 (bank), DC servo
+                              ^ injection caps    │
+                                                  ├─> Gm5 ─> chopper ─> integrator ─> VG
+                                                  └─> comparator (StrongARM)
+ CLK ─> ls_up ─> clockgen (phases, modes, square wave, comparator clock at T/46)
+ chopref_ctrl (SystemVerilog on VCORE) <── ls_down <── comparator
+        └── word[4:0], modes ──> ls_up ──> fsa_core banks, clockgen
+```
+
+The power-up runs in three states counted in clock cycles: RUN0 (cycles 0 to 40, loop closed with
+word 10000), CAL (40 to 82, integrator held, two SAR passes with inverted injection whose rounded
+mean is the word) and RUN (loop closed with the calibrated word, READY at cycle 120).
+
+## Results
+
+Every figure below comes from schematic netlists (no block is drawn yet) and names the bench that
+made it. The rows are those of signoff/ullchopref.limits.toml. Rows that are not met or not yet
+measured are listed in signoff/pending with their reason.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| fsa_gain (dB) | at least 40 | 46.47 | 46.45 | 45.93 | fsa_ac |
+| fsa_hand (%) | at most 20 | 2.10 | 1.84 | 4.10 | fsa_ac |
+| cmfb_pm (deg) | at least 60 | 74.8 | 77.0 | 73.1 | fsa_cmfb |
+| integrator_pm (deg) | at least 60 | see below | 83.4 | see below | integrator_ac |
+| vref_typ, vref_corners, chop_ripple, settle, fsa_peak, core_start, idd, bias_start | see the limits | from the CI run | not run through | not run through | powerup |
+| vref_sigma, tc_box, loop_ring | see the limits | not run | not run | not run | mismatch, tempco, supply_step |
+| noise (uVrms, stretch) | at most 10 | 10.78 | | | noise |
+
+The fsa_ac, fsa_cmfb and integrator_ac figures come from `signoff sim` runs of those benches on the
+schematic netlists (integrator_ac over the three corners reads 83.4 to 103.8 degrees). The noise
+figure is the .noise estimate of the noise bench with a noiseless bench amplifier.
+
+A 200 us whole-circuit run at tt with word 10000 held (schematic) shows the start-up: the core
+starts as VDD ramps, the over-current clamp holds VREF near 1.07 V for about 30 us while the Gm5
+outputs reach their common mode, the loop then pulls VREF down at about 3 mV/us, and VREF reads
+602.7 mV at 200 us with 63 uA from VDD.
+
+## Using it
+
+The project needs ngspice 45 with the IHP SG13G2 OSDI models under `$PDK_ROOT`, xschem, Icarus
+Verilog 13, Python 3 with NumPy, and `signoff`, the sign-off command of this machine. Only a last line
+of `SIGNOFF PASS` from `signoff run signoff/ullchopref.toml` means the design is signed off. While
+items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
+
+| Command | What it does |
+|---|---|
+| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, the calibrated word and its FSA peak |
+| `make corners` | `signoff run` over signoff/ullchopref.toml: every bench at tt, slow_cold and fast_hot |
+| `make test` | the pytest tests of the measurement helpers, then `signoff run` |
+| `python3 -m chopref.plot_powerup` | plots build/run/powerup.txt into doc/powerup_tt.png |
+
+Netlists are written from the xschem schematics under design/ by make and are not committed. Three
+schematics (bias and integrator, the clocking cells, fsa_core) are typed out by the generators in
+design/, which hold the reason for each size. The logic runs inside the whole-circuit benches through
+ngspice's d_cosim with Icarus.
+
+## CPU time
+
+The power-up costs about 35 CPU-s a clock cycle at tt, about 90 CPU-minutes for its 150 cycles, against the plan's 15 (doc/failures.md). The other benches take one to two CPU-minutes a corner.
+
+## Documents
+
+- doc/failures.md: each design failure met so far, with its cause and fix.
+- doc/design_review.rst: the findings of the plan's review and the test or run that covers each.
