@@ -38,7 +38,7 @@ def default_header(process="tt", temp=27.0, vdd=1.8, vcore=1.2):
         f".lib {models}/cornerRES.lib res_{passives}",
         f".lib {models}/cornerCAP.lib cap_{passives}",
         f".lib {models}/cornerHBT.lib hbt_{passives}",
-        ".option reltol=1e-4 method=gear",
+        ".option reltol=1e-4 abstol=1e-10 method=gear",
         f".temp {temp}",
         f".param vdd={vdd}",
         f".param vcore={vcore}",

@@ -335,7 +335,7 @@ def clockgen():
     sheet.n("MSA", "CA", "CKB", "S", "1u", "0.45u", "sink into CA while CK is low")
     sheet.n("MSB", "CB", "CKI", "S", "1u", "0.45u", "sink into CB while CK is high")
     sheet.p("MRB", "CB", "CKI", "VDD", "1u", "0.4u", "CB reset while CK is low")
-    sheet.p("MRA", "CA", "RSTB", "VDD", "1u", "0.4u", "CA reset from the decision to the falling edge")
+    sheet.p("MRA", "CA", "RSTB", "VDD", "0.5u", "4u", "CA reset after the decision, about 20 uA, no supply spike")
     sheet.nand2("MRS", "CKI", "FIRED", "RSTB")
 
     sheet.section("period-ratio delay: comparator", columns=4)

@@ -64,7 +64,8 @@ finding. Where that run belongs to a later part of the work, the entry says so, 
      - Start-up releases well above half the final current, RUN0 until cycle 40, and Gm5 has a coarse
        path that moves VG at 1 mV/us or faster while V1 clips.
      - Row settle. The power-up case started at half core current belongs to the corners-and-mismatch
-       part and has not been run.
+       part and has not been run. The first whole-circuit runs showed that the coarse path at 5 mV/us
+       drove a limit cycle, so it now moves VG near 1 mV/us (doc/failures.md).
    * - R8
      - Every corner in RUN: Gm5 on V2 demodulates to -0.018 of the wanted gain, with the wrong sign.
      - serious
@@ -87,7 +88,8 @@ finding. Where that run belongs to a later part of the work, the entry says so, 
      - moderate
      - selft=0 on the core npn13G2 units, calibration .ac inside the powerup bench, 15 CPU-minutes for
        the power-up.
-     - The README's table of CPU time per bench, taken from the CI run.
+     - The README's CPU times, taken from the CI run. The power-up measured about 35 CPU-s a cycle at
+       tt, so the 15-minute budget is missed (doc/failures.md).
    * - R12
      - A separate calibration bench runs its own search, so a fault in the power-up's search could pass.
      - moderate

@@ -97,3 +97,11 @@ same stop came with Q1 replaced by plain diodes, and with the XSPICE logic repla
 neither the HBT model nor the cosimulation is the cause. Which run stops, and where, changes with the
 maximum step, trtol and abstol. With the supply fed through 1 mOhm instead of 1 Ohm, the run that
 stopped at 10.2 us went on.
+
+Fix, in part. Most stops came at the td comparator's decision, when FIRED resets CA (4.7 pF of
+cap_cmim) to VDD. The reset PMOS was 1u/0.4u and pulled a spike of a few hundred microamps through
+the supply. It is now 0.5u/4u, about 20 uA, which still resets CA within about 120 ns, long before the
+falling edge, and leaves td at 217.5 ns (clockgen_td at tt). The Newton current tolerance is 100 pA
+(abstol), far below the 2 nA that Gm5 delivers at most in its linear range, because the per-unit
+currents of the 64 Q1 diodes otherwise had to converge to a few picoamperes. With both, the run that
+stopped at 10.2 us ran through 40 us.
