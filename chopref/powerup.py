@@ -1,6 +1,7 @@
 """Whole-circuit power-up: 150 clock cycles from a 10 us supply ramp, then the FSA .ac at the calibrated word."""
 
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
@@ -48,7 +49,7 @@ def deck(corner, header, netlist, waves, cal_in=None, stop_cycles=CYCLES, max_st
 .include "{header}"
 .include "{netlist}"
 .include "{TOP}"
-.model chopref_logic d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=0.5n
+.model chopref_logic d_cosim simulation="ivlng" sim_args=["{VVP.name}"] delay=0.5n
 
 * supplies: VCORE is up first, VDD ramps in 10 us from a discharged circuit
 .ic v(vcore)={vcore} v(vcore_in)={vcore}
@@ -127,6 +128,9 @@ def main(argv=None):
     header, netlist = spice.bench_files(corner, folder)
     if not VVP.is_file():
         raise SimulationError(f"{VVP} is missing: run make cosim")
+    # ngspice lowercases the model line, so the compiled logic is copied beside the deck and named
+    # without a path, which keeps a checkout path with capitals working.
+    shutil.copy(VVP, folder / VVP.name)
 
     waves = folder / "powerup.txt"
     spice.run(deck(corner, header, netlist, waves, args.cal_in, args.cycles), folder, "powerup",

@@ -2,6 +2,8 @@
 
 import os
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,6 +56,44 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+STALL_SECONDS = 300
+POLL_SECONDS = 5
+ATTEMPTS = 2
+
+
+def cpu_seconds(pid):
+    """User plus system CPU time of a live process, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def run_once(deck, log, timeout):
+    """One ngspice run. Returns its exit code and output, or None if it stalled."""
+    with open(log, "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
+                                stderr=subprocess.STDOUT, text=True)
+        start = time.monotonic()
+        last_cpu, last_change = 0.0, start
+        while proc.poll() is None:
+            time.sleep(POLL_SECONDS)
+            now = time.monotonic()
+            try:
+                used = cpu_seconds(proc.pid)
+            except (FileNotFoundError, ProcessLookupError):
+                continue
+            if used > last_cpu:
+                last_cpu, last_change = used, now
+            if now - start > timeout:
+                proc.kill()
+                proc.wait()
+                raise SimulationError(f"{deck}: ngspice timed out after {timeout} s")
+            if now - last_change > STALL_SECONDS:
+                proc.kill()
+                proc.wait()
+                return None
+    return proc.returncode, log.read_text()
+
+
 def run(deck_text, folder, name="run", timeout=3600):
     """Write a deck into folder, run ngspice in batch mode there and return its log text.
 
@@ -66,15 +106,20 @@ def run(deck_text, folder, name="run", timeout=3600):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from exc
-    text = proc.stdout + proc.stderr
-    log.write_text(text)
-    if proc.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exit {proc.returncode}, see {log}")
+
+    # The d_cosim thread and ngspice can deadlock at the start of a run (both wait on a futex and
+    # no CPU time is used). A run whose CPU time stands still for STALL_SECONDS is killed and
+    # started again; the deck is the same, so the result is too.
+    for attempt in range(1, ATTEMPTS + 1):
+        outcome = run_once(deck, log, timeout)
+        if outcome is not None:
+            break
+        print(f"{deck}: ngspice used no CPU for {STALL_SECONDS} s, attempt {attempt} killed", file=sys.stderr)
+    else:
+        raise SimulationError(f"{deck}: ngspice stalled in {ATTEMPTS} attempts")
+    code, text = outcome
+    if code != 0:
+        raise SimulationError(f"{deck}: ngspice exit {code}, see {log}")
     for line in text.splitlines():
         low = line.lower()
         if low.startswith("error") or "fatal" in low or "timestep too small" in low:

@@ -39,19 +39,28 @@ measured are listed in signoff/pending with their reason.
 | fsa_gain (dB) | at least 40 | 46.47 | 46.45 | 45.93 | fsa_ac |
 | fsa_hand (%) | at most 20 | 2.10 | 1.84 | 4.10 | fsa_ac |
 | cmfb_pm (deg) | at least 60 | 74.8 | 77.0 | 73.1 | fsa_cmfb |
-| integrator_pm (deg) | at least 60 | see below | 83.4 | see below | integrator_ac |
-| vref_typ, vref_corners, chop_ripple, settle, fsa_peak, core_start, idd, bias_start | see the limits | from the CI run | not run through | not run through | powerup |
+| integrator_pm (deg) | at least 60 | 83.4 to 103.8 over the corners | | | integrator_ac |
+| vref_typ, vref_corners, chop_ripple, settle, fsa_peak, core_start, idd, bias_start | see the limits | not yet | not yet | not yet | powerup |
 | vref_sigma, tc_box, loop_ring | see the limits | not run | not run | not run | mismatch, tempco, supply_step |
 | noise (uVrms, stretch) | at most 10 | 10.78 | | | noise |
 
 The fsa_ac, fsa_cmfb and integrator_ac figures come from `signoff sim` runs of those benches on the
-schematic netlists (integrator_ac over the three corners reads 83.4 to 103.8 degrees). The noise
-figure is the .noise estimate of the noise bench with a noiseless bench amplifier.
+schematic netlists. The noise figure is the .noise estimate of the noise bench with a noiseless bench
+amplifier in place of the chopped loop.
 
-A 200 us whole-circuit run at tt with word 10000 held (schematic) shows the start-up: the core
-starts as VDD ramps, the over-current clamp holds VREF near 1.07 V for about 30 us while the Gm5
-outputs reach their common mode, the loop then pulls VREF down at about 3 mV/us, and VREF reads
-602.7 mV at 200 us with 63 uA from VDD.
+The power-up bench is built (`make typ`) but is not yet part of `signoff run`, so its rows stand in
+signoff/pending. No 150-cycle run with the logic has gone through yet. The runs made here stopped with
+"timestep too small" at a clock edge or at the td comparator's decision, after 10 to 270 us, and one
+run costs about 100 CPU-minutes (doc/failures.md). What the shorter runs show, all at schematic level:
+
+- tt, word 10000 held, 200 us, supplies through 1 mOhm: the core starts as VDD ramps, the over-current clamp holds VREF near
+  1.07 V for about 30 us while the Gm5 outputs reach their common mode, the loop then brings VREF down
+  at about 3 mV/us, and VREF reads 602.7 mV at 200 us with 63 uA from VDD.
+- fast_hot, 77 cycles, run without the logic because of a path bug since fixed: VREF settles at
+  597.3 mV by cycle 30 and holds there.
+
+doc/powerup_tt.png plots that 200 us tt run (VREF, VG, V1, the comparator and the word), made with
+supplies through 1 mOhm and before the CA reset change of doc/failures.md.
 
 ## Using it
 
@@ -62,7 +71,7 @@ items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, the calibrated word and its FSA peak |
+| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles (about 100 CPU-minutes) and prints VREF, start-up times, the calibrated word and its FSA peak |
 | `make corners` | `signoff run` over signoff/ullchopref.toml: every bench at tt, slow_cold and fast_hot |
 | `make test` | the pytest tests of the measurement helpers, then `signoff run` |
 | `python3 -m chopref.plot_powerup` | plots build/run/powerup.txt into doc/powerup_tt.png |
@@ -74,7 +83,10 @@ ngspice's d_cosim with Icarus.
 
 ## CPU time
 
-The power-up costs about 35 CPU-s a clock cycle at tt, about 90 CPU-minutes for its 150 cycles, against the plan's 15 (doc/failures.md). The other benches take one to two CPU-minutes a corner.
+CPU times per bench are those of the CI run, listed in build/signoff/ullchopref/report.json.
+
+The power-up costs about 35 CPU-s a clock cycle at tt, about 100 CPU-minutes for its 150 cycles,
+against the plan's 15 (doc/failures.md).
 
 ## Documents
 

@@ -105,3 +105,12 @@ falling edge, and leaves td at 217.5 ns (clockgen_td at tt). The Newton current 
 (abstol), far below the 2 nA that Gm5 delivers at most in its linear range, because the per-unit
 currents of the 64 Q1 diodes otherwise had to converge to a few picoamperes. With both, the run that
 stopped at 10.2 us ran through 40 us.
+
+## The logic did not run in checkouts whose path has capitals
+
+Cause. ngspice lowercases the d_cosim model line, so sim_args named /tmp/cA/... as /tmp/ca/..., Icarus
+could not open the compiled logic, and d_cosim ran with no inputs and no outputs ("mismatched
+XSPICE/co-simulator input counts: 9/0"). The word stayed at 00000 and CAL never began, while VREF
+still settled (597.3 mV at cycle 76 in a fast_hot run, schematic).
+
+Fix. The power-up bench copies the compiled logic beside its deck and names it without a path.
