@@ -83,7 +83,16 @@ ngspice's d_cosim with Icarus.
 
 ## CPU time
 
-CPU times per bench are those of the CI run, listed in build/signoff/ullchopref/report.json.
+Each run uses one ngspice thread. The times below are the span of each run's folder in one clean-clone
+CI run (`.ci/run`, 5.4 minutes in all, 13 CPU-minutes, with one unrelated ngspice run sharing the 8
+cores). The planted fault reruns fsa_ac at the three corners in 92 s.
+
+| Bench | tt (s) | slow_cold (s) | fast_hot (s) |
+|---|---|---|---|
+| fsa_ac | 36 | 100 | 41 |
+| fsa_cmfb | 43 | 179 | 33 |
+| integrator_ac | 5 | 14 | 9 |
+| noise | 11 | 225 (its operating point fails) | 10 |
 
 The power-up costs about 35 CPU-s a clock cycle at tt, about 100 CPU-minutes for its 150 cycles,
 against the plan's 15 (doc/failures.md).
