@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
 Each finding below came with a failing case worked through by hand calculation, and the plan was
 fixed before any circuit was drawn. The last column names the bench figure, test or run that covers the
 finding. Where that run belongs to a later part of the work, the entry says so, and the item stands in
-``signoff/pending`` until it exists.
+``signoff/pending`` until it exists. The rows of the powerup bench (vref_typ, settle, fsa_peak and
+the rest) are not yet judged in CI, because no 150-cycle whole-circuit run has gone through, so every
+finding covered by them is open until that bench runs.
 
 .. list-table::
    :header-rows: 1

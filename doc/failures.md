@@ -25,7 +25,7 @@ VREF = 1.7 V before the loop could act (whole-circuit power-up, schematic, tt).
 
 Fix. A catch in fsa_core sources up to 2 uA into either Gm5 output while it sits 140 mV or more below VR5.
 Each side has its own 16:1 pair and an excess-only mirror, so the catch is off at the settled common
-mode (the fsa_cmfb bench still reads out_cm = 0.761 V).
+mode (the fsa_cmfb bench read out_cm = 0.761 V with and without it, before VR5 moved below).
 
 ## The FSA's PMOS bias line charged for 20 us
 
