@@ -49,18 +49,28 @@ schematic netlists. The noise figure is the .noise estimate of the noise bench w
 amplifier in place of the chopped loop.
 
 The power-up bench is built (`make typ`) but is not yet part of `signoff run`, so its rows stand in
-signoff/pending. No 150-cycle run with the logic has gone through yet. The runs made here stopped with
-"timestep too small" at a clock edge or at the td comparator's decision, after 10 to 270 us, and one
-run costs about 100 CPU-minutes (doc/failures.md). What the shorter runs show, all at schematic level:
+signoff/pending. No 150-cycle run with the logic has gone through yet: the runs with the logic
+active stopped with "timestep too small" at a clock edge or at the td comparator's decision, after 10
+to 270 us (doc/failures.md).
 
-- tt, word 10000 held, 200 us, supplies through 1 mOhm: the core starts as VDD ramps, the over-current clamp holds VREF near
-  1.07 V for about 30 us while the Gm5 outputs reach their common mode, the loop then brings VREF down
-  at about 3 mV/us, and VREF reads 602.7 mV at 200 us with 63 uA from VDD.
-- fast_hot, 77 cycles, run without the logic because of a path bug since fixed: VREF settles at
-  597.3 mV by cycle 30 and holds there.
+One clean-clone CI run of an earlier commit (08cebf2) went through all 150 cycles at tt, but with the
+logic not running, because of a path bug since fixed: the word stayed at 00000, no CAL took place, and
+CAL_OUT read 00000. Its figures (schematic, tt, 76 CPU-minutes) show the analog loop on its own:
 
-doc/powerup_tt.png plots that 200 us tt run (VREF, VG, V1, the comparator and the word), made with
-supplies through 1 mOhm and before the CA reset change of doc/failures.md.
+| Figure | Value | Row limit |
+|---|---|---|
+| vref_mv, mean of cycles 130 to 150 | 601.32 | 594 to 606 |
+| ripple_mvpp | 0.0053 | at most 1 |
+| settle_cycles | 19 | at most 120 |
+| core_start_us | 5.75 | at most 100 |
+| bias_start_us | 8.95 | at most 100 |
+| idd_ua | 62.9 | at most 100 |
+| peak_ratio at word 00000 | 1.405 | 0.9 to 1.1 (no calibration ran) |
+
+doc/powerup_tt.png plots that run. The core starts as VDD ramps, the over-current clamp holds VREF
+near 1.07 V while the Gm5 outputs reach their common mode, V1 clips for about 15 cycles while the coarse
+path brings VG up, and VREF settles by cycle 19. The same commit's fast_hot run stopped at cycle 77
+with VREF at 597.3 mV, and its slow_cold run stopped at 4.9 us.
 
 ## Using it
 
