@@ -67,6 +67,13 @@ CAL_OUT read 00000. Its figures (schematic, tt, 76 CPU-minutes) show the analog 
 | idd_ua | 62.9 | at most 100 |
 | peak_ratio at word 00000 | 1.405 | 0.9 to 1.1 (no calibration ran) |
 
+A run with the logic active (tt, schematic, maximum step 45 ns) went into CAL before it stopped at
+cycle 47 with "timestep too small" at the td comparator's decision. Up to there it read as planned.
+HOLD rose at the edge that starts cycle 40 and held VG at 919.47 mV and VREF at 601.70 mV. With the
+gates equalized and then floated, V1 swung about 153 mV either way with the injected square wave. The
+first decision, in cycle 43, cleared bit 4 and the trial word went from 10000 to 01000, the right way
+for an FSA that resonates at 0.914 fchop with word 10000 (fsa_ac).
+
 doc/powerup_tt.png plots that run. The core starts as VDD ramps, the over-current clamp holds VREF
 near 1.07 V while the Gm5 outputs reach their common mode, V1 clips for about 15 cycles while the coarse
 path brings VG up, and VREF settles by cycle 19. The same commit's fast_hot run stopped at cycle 77
