@@ -90,7 +90,7 @@ finding covered by them is open until that bench runs.
      - moderate
      - selft=0 on the core npn13G2 units, calibration .ac inside the powerup bench, 15 CPU-minutes for
        the power-up.
-     - The README's CPU times, taken from the CI run. The power-up measured about 35 CPU-s a cycle at
+     - The README's CPU times, taken from the CI run. The power-up measured about 32 CPU-s a cycle at
        tt, so the 15-minute budget is missed (doc/failures.md).
    * - R12
      - A separate calibration bench runs its own search, so a fault in the power-up's search could pass.

@@ -39,14 +39,14 @@ measured are listed in signoff/pending with their reason.
 | fsa_gain (dB) | at least 40 | 46.47 | 46.45 | 45.93 | fsa_ac |
 | fsa_hand (%) | at most 20 | 2.10 | 1.84 | 4.10 | fsa_ac |
 | cmfb_pm (deg) | at least 60 | 74.8 | 77.0 | 73.1 | fsa_cmfb |
-| integrator_pm (deg) | at least 60 | 83.4 to 103.8 over the corners | | | integrator_ac |
+| integrator_pm (deg) | at least 60 | 84.2 | 83.4 | 103.8 | integrator_ac |
 | vref_typ, vref_corners, chop_ripple, settle, fsa_peak, core_start, idd, bias_start | see the limits | not yet | not yet | not yet | powerup |
 | vref_sigma, tc_box, loop_ring | see the limits | not run | not run | not run | mismatch, tempco, supply_step |
-| noise (uVrms, stretch) | at most 10 | 10.78 | | | noise |
+| noise (uVrms, stretch) | at most 10 | 10.78 | operating point fails | 10.31 | noise |
 
-The fsa_ac, fsa_cmfb and integrator_ac figures come from `signoff sim` runs of those benches on the
-schematic netlists. The noise figure is the .noise estimate of the noise bench with a noiseless bench
-amplifier in place of the chopped loop.
+These figures come from the clean-clone CI run of commit 23af8b8 on the schematic netlists. The noise
+figure is the .noise estimate of the noise bench with a noiseless bench amplifier in place of the
+chopped loop.
 
 The power-up bench is built (`make typ`) but is not yet part of `signoff run`, so its rows stand in
 signoff/pending. No 150-cycle run with the logic has gone through yet: the runs with the logic
@@ -55,7 +55,8 @@ to 270 us (doc/failures.md).
 
 One clean-clone CI run of an earlier commit (08cebf2) went through all 150 cycles at tt, but with the
 logic not running, because of a path bug since fixed: the word stayed at 00000, no CAL took place, and
-CAL_OUT read 00000. Its figures (schematic, tt, 76 CPU-minutes) show the analog loop on its own:
+CAL_OUT read 00000. Its figures (schematic, tt, about 80 minutes on one core) show the analog loop on
+its own:
 
 | Figure | Value | Row limit |
 |---|---|---|
@@ -88,7 +89,7 @@ items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles (about 100 CPU-minutes) and prints VREF, start-up times, the calibrated word and its FSA peak |
+| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles (about 80 CPU-minutes) and prints VREF, start-up times, the calibrated word and its FSA peak |
 | `make corners` | `signoff run` over signoff/ullchopref.toml: every bench at tt, slow_cold and fast_hot |
 | `make test` | the pytest tests of the measurement helpers, then `signoff run` |
 | `python3 -m chopref.plot_powerup` | plots build/run/powerup.txt into doc/powerup_tt.png |
@@ -111,8 +112,8 @@ cores). The planted fault reruns fsa_ac at the three corners in 92 s.
 | integrator_ac | 5 | 14 | 9 |
 | noise | 11 | 225 (its operating point fails) | 10 |
 
-The power-up costs about 35 CPU-s a clock cycle at tt, about 100 CPU-minutes for its 150 cycles,
-against the plan's 15 (doc/failures.md).
+The power-up costs about 32 CPU-s a clock cycle at tt: its 150-cycle tt run in the CI run of commit
+08cebf2 took about 80 minutes on one core, against the plan's 15 (doc/failures.md).
 
 ## Documents
 

@@ -86,8 +86,9 @@ into two m= instances, kept out of the design because it shares one mismatch dra
 Fix, in part. `set xtrtol=7` restores ngspice's analog default (spice.py for command benches, the
 `[spice]` init for decks), and the power-up starts with `uic` from a discharged circuit, which skips
 an operating point that failed and cost about 35 s. Larger trtol (20 and 70) was tried and stalled the
-solver more often. The power-up still costs about 35 CPU-s a cycle at tt, so the 15-minute budget is
-missed by about six times, and the mismatch, tempco and supply-step benches are not run in CI.
+solver more often. The power-up still costs about 32 CPU-s a cycle at tt (its 150-cycle tt run
+in the CI run of commit 08cebf2 took about 80 minutes on one core), so the 15-minute budget is missed
+by about five times, and the mismatch, tempco and supply-step benches are not run in CI.
 
 ## The solver stalls at clock edges and at the td comparator's decision
 
@@ -114,3 +115,22 @@ XSPICE/co-simulator input counts: 9/0"). The word stayed at 00000 and CAL never 
 still settled (597.3 mV at cycle 76 in a fast_hot run, schematic).
 
 Fix. The power-up bench copies the compiled logic beside its deck and names it without a path.
+
+## The settled-loop benches could not find their starting point
+
+Cause. The mismatch, tempco and supply-step decks start from an operating point with VG set by .ic.
+For the whole circuit that operating point fails: gmin stepping, source stepping and the transient
+operating point all give up ("Transient op failed, timestep too small", whole circuit at tt, VDD held
+at 1.8 V).
+
+Fix. None yet. The three benches stay out of `signoff run` and their rows stand in signoff/pending.
+They need a start from a saved settled state, or the power-up's own start from a discharged circuit.
+
+## ngspice and the cosimulated logic deadlocked once
+
+Cause. In one CI run the fast_hot power-up sat for nine minutes with 3 s of CPU, both of its threads
+waiting on a futex. The d_cosim thread that runs Icarus and ngspice's own thread had locked each other
+at the start of the run.
+
+Fix. The runner in chopref/spice.py kills a run whose CPU time has not moved for 300 s and starts it
+once more. The deck is the same, so a run that goes through gives the same result.
