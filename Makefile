@@ -6,11 +6,12 @@ export PDK_ROOT PDK
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/ullchopref.toml
+CONFIGS := signoff/ullchopref.toml signoff/fsa_core.toml
 
 LEAF_CELLS := bgr_core startup bias chopper fsa_core integrator comparator clockgen ls_up ls_down
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim typ corners test clean
+.PHONY: all netlists cosim typ robust corners test clean
 
 all: netlists cosim
 
@@ -33,14 +34,24 @@ build/cosim/chopref_cosim.vvp: rtl/chopref_ctrl.sv rtl/chopref_cosim.sv
 typ: all
 	$(PYTHON) -m chopref.powerup
 
+# The typical power-up again at a second maximum step and at the block benches' tolerance, and the
+# short start-up deck, each in its own folder; outside CI.
+robust: all
+	SIGNOFF_DIR=build/robust/step37 $(PYTHON) -m chopref.powerup --max-step 37e-9
+	SIGNOFF_DIR=build/robust/reltol4 $(PYTHON) -m chopref.powerup --options reltol=1e-4
+	signoff sim $(CONFIG) ramp_start --corner tt
+
 corners: all
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for bench in clockgen_td comparator_os; do \
+	  for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	done
 
 test: all
 	$(PYTHON) -m pytest -q tests
 	@echo 'Open items (signoff/pending):'
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -4,14 +4,16 @@ vdd vdd 0 {vdd}
 vcore vcore 0 {vcore}
 vss vss 0 0
 
-* 100 kHz core clock through ls_up, rising at 1, 11 and 21 us
+* 100 kHz core clock through ls_up, rising at 1, 11, 21, 31 and 41 us
 vclk clk_src 0 pulse(0 {vcore} 1u 1n 1n 4.999u 10u)
 rclk clk_src clk 2k
 xup clk ck vcore vdd vss ls_up
 
-* modes: running, square wave on, comparator enabled
+* modes: running until FLOAT rises just after the edge at 21 us, as the logic raises it at the
+* start of the calibration
 rhold hold vss 1k
-rfloat float vss 1k
+vfloat float_src 0 pwl(0 0 21.002u 0 21.004u {vdd})
+rfloat float_src float 1k
 req eq vss 1k
 rinj inj vdd 1k
 rpol pol vss 1k
@@ -48,7 +50,7 @@ rv1p v1_src v1p 100k
 rv1n v1_src v1n 100k
 cv1p v1p 0 0.24p
 cv1n v1n 0 0.24p
-xcmp v1p v1n cmpck q vdd vss comparator
+xcmp v1p v1n cmpck float q vdd vss comparator
 cinjp injp 0 50f
 cinjn injn 0 50f
 
@@ -57,15 +59,9 @@ set num_threads=1
 save ck cmpck iap iapb ibn ibnb ian ianb ibp ibpb oap oapb obn obnb oan oanb obp obpb vdd
 * The latches and the floating ramp capacitors defeat the operating point, so the run starts
 * from zero with uic and the first period serves as settling.
-tran 1n 21.6u 0 2n uic
+tran 1n 41.6u 0 2n uic
 let th = v(vdd)[0]/2
 set bar = b
-
-* period from the rising edges at 11 and 21 us, comparator edge after the second
-meas tran period_start when v(ck)=$&th rise=1 td=10.5u
-meas tran period_end when v(ck)=$&th rise=1 td=20.5u
-meas tran fire when v(cmpck)=$&th rise=1 td=20.5u
-meas tran fire_low when v(cmpck)=$&th fall=1 td=10.5u
 
 * A switch is open once its NMOS gate has fallen and its PMOS gate has risen through VDD/2,
 * and closed from the first of the two opposite crossings.
@@ -77,7 +73,7 @@ foreach bank i o
       set opening = ( ap bn )
       set closing = ( an bp )
     else
-      let start = 20.9u
+      let start = 10.9u
       set opening = ( an bp )
       set closing = ( ap bn )
     end
@@ -100,10 +96,21 @@ foreach bank i o
   end
 end
 
-let td_ns = 1e9*(fire - period_end)
-let td_ratio = (fire - period_end)/(period_end - period_start)
 let nonoverlap_ns = 1e9*nonoverlap
-let cmpck_high_ns = 1e9*(fire_low - period_start)
-print td_ratio td_ns nonoverlap_ns cmpck_high_ns
+
+* The ramp and its comparator start with FLOAT, and the first decision cycle after it follows
+* the first full low half.
+meas tran start_1 when v(ck)=$&th rise=1 td=20.5u
+meas tran start_2 when v(ck)=$&th rise=1 td=30.5u
+meas tran start_3 when v(ck)=$&th rise=1 td=40.5u
+meas tran fire_2 when v(cmpck)=$&th rise=1 td=30.5u
+meas tran fire_3 when v(cmpck)=$&th rise=1 td=40.5u
+meas tran fire_low when v(cmpck)=$&th fall=1 td=30.5u
+
+let td_first_ratio = (fire_2 - start_2)/(start_2 - start_1)
+let td_ratio = (fire_3 - start_3)/(start_3 - start_2)
+let td_ns = 1e9*(fire_3 - start_3)
+let cmpck_high_ns = 1e9*(fire_low - start_2)
+print td_ratio td_first_ratio td_ns nonoverlap_ns cmpck_high_ns
 .endc
 .end

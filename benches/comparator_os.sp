@@ -16,7 +16,8 @@ cn inn 0 0.24p
 vck ck_src 0 pulse(0 {vdd} 100n 5n 5n 245n 500n)
 rck ck_src ck 1k
 
-xdut inp inn ck q vdd vss comparator
+ren en vdd 1k
+xdut inp inn ck en q vdd vss comparator
 xload q qcore vcore vdd vss ls_down
 
 .control

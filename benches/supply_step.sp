@@ -8,12 +8,12 @@
 vsupply vdd_in 0 pwl(0 {vdd} 200u {vdd} 201u {vstep})
 rsupply vdd_in vdd 1
 cdecouple vdd 0 100p
-.ic v(xtop.vg)=0.95
+.ic v(xtop.xa.vg)=0.95
 
 .control
-save v(vdd) v(xtop.vg) v(vref)
+save v(vdd) v(xtop.xa.vg) v(vref)
 tran 20n 700u 0 100n
-let vsg = v(vdd) - v(xtop.vg)
+let vsg = v(vdd) - v(xtop.xa.vg)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

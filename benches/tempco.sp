@@ -7,7 +7,7 @@
 vsupply vdd_in 0 {vdd}
 rsupply vdd_in vdd 1
 cdecouple vdd 0 100p
-.ic v(xtop.vg)=0.95
+.ic v(xtop.xa.vg)=0.95
 
 .control
 save v(vref)

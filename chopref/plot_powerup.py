@@ -33,14 +33,14 @@ def main(argv=None):
     figure, axes = plt.subplots(4, 1, figsize=(8, 9), sharex=True)
 
     axes[0].plot(cycles, 1e3 * table["v(vref)"], label="VREF")
-    axes[0].plot(cycles, 1e3 * table["v(xtop.vg)"], label="VG")
+    axes[0].plot(cycles, 1e3 * table["v(xtop.xa.vg)"], label="VG")
     axes[0].set_ylabel("mV")
     axes[0].legend(loc="upper right")
 
-    axes[1].plot(cycles, 1e3 * (table["v(xtop.v1p)"] - table["v(xtop.v1n)"]), linewidth=0.5)
+    axes[1].plot(cycles, 1e3 * (table["v(xtop.xa.v1p)"] - table["v(xtop.xa.v1n)"]), linewidth=0.5)
     axes[1].set_ylabel("V1P - V1N (mV)")
 
-    axes[2].plot(cycles, table["v(xtop.cmpq)"], linewidth=0.5, label="comparator Q")
+    axes[2].plot(cycles, table["v(xtop.xa.cmpq)"], linewidth=0.5, label="comparator Q")
     axes[2].plot(cycles, table["v(xtop.lhold)"], label="HOLD")
     axes[2].set_ylabel("V")
     axes[2].legend(loc="upper right")

@@ -51,7 +51,7 @@ def write_spiceinit(folder):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     # XSPICE bridges cut trtol to 1 for the whole circuit, which triples the time points of the
     # whole-circuit transients; 7 is ngspice's own default for analog circuits.
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set xtrtol=7"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set xtrtol=7"]
     lines += [f"osdi {osdi / name}" for name in OSDI]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Banba core: Q1 64 and Q2 512 separate npn13G2 units, taps at half VBE} -200 -200 0 0 0.3 0.3 {}
+T {Banba core: Q1 128 units of Nx = 1 and Q2 128 units of Nx = 8, taps at half VBE} -200 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VG}
@@ -34,45 +34,46 @@ C {lab_pin.sym} 820 -30 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 820 30 0 0 {name=l15 lab=ISENSE}
 C {lab_pin.sym} 820 0 0 0 {name=l16 lab=VDD}
 T {1/10 copy for the start-up sense} 840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R1A w=6e-6 l=2471.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R1A w=6e-6 l=2595e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l17 lab=A}
 C {lab_pin.sym} 200 230 0 0 {name=l18 lab=TAPA}
-C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=R1B w=6e-6 l=2471.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=R1B w=6e-6 l=2595e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 270 0 0 {name=l19 lab=TAPA}
 C {lab_pin.sym} 200 330 0 0 {name=l20 lab=VSS}
-T {R1 = 214k; R1/R0 sets the zero TC, w = 6 um for matching} 40 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=R2A w=6e-6 l=2471.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R1 = 225k; R1/R0 sets the zero TC at 17 nA a Q1 unit, w = 6 um for matching} 40 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=R2A w=6e-6 l=2595e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l21 lab=B}
 C {lab_pin.sym} 400 230 0 0 {name=l22 lab=TAPB}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R2B w=6e-6 l=2471.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R2B w=6e-6 l=2595e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l23 lab=TAPB}
 C {lab_pin.sym} 400 330 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=R0 w=6e-6 l=586.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 170 0 0 {name=l25 lab=B}
 C {lab_pin.sym} 500 230 0 0 {name=l26 lab=E2}
 T {25.4k, PTAT current dVBE/R0 of 2.2 uA} 440 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R3 w=6e-6 l=2859.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R3 w=6e-6 l=2982.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l27 lab=VREF}
 C {lab_pin.sym} 600 230 0 0 {name=l28 lab=VSS}
-T {123.8k, sets VREF to 600 mV} 620 250 0 0 0.2 0.2 {}
+T {129k, sets VREF to 600 mV} 620 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CREF[3:0] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 170 0 0 {name=l29 lab=VREF}
 C {lab_pin.sym} 700 230 0 0 {name=l30 lab=VSS}
 T {4 x 5 pF, filters the chop ripple with R3} 720 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 500 0 0 {name=Q1[63:0] model=npn13G2 spiceprefix=X Nx=1
+C {sg13g2_pr/npn13G2.sym} 200 500 0 0 {name=Q1[127:0] model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 180 500 0 0 {name=l31 lab=A}
 C {lab_pin.sym} 220 470 0 0 {name=l32 lab=A}
 C {lab_pin.sym} 220 530 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 220 500 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 500 500 0 0 {name=Q2[511:0] model=npn13G2 spiceprefix=X Nx=1
+C {sg13g2_pr/npn13G2.sym} 500 500 0 0 {name=Q2[127:0] model=npn13G2 spiceprefix=X Nx=8
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 480 500 0 0 {name=l35 lab=E2}
 C {lab_pin.sym} 520 470 0 0 {name=l36 lab=E2}
 C {lab_pin.sym} 520 530 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 520 500 0 0 {name=l38 lab=VSS}
-T {Separate units: the kit draws each instance's area on its own, so matching improves with the count.
-selft=0 because each unit dissipates 26 nW (0.3 mK) and the thermal node slows the solver.} 100 570 0 0 0.2 0.2 {}
+T {Separate units: the kit draws each instance's area on its own whatever its Nx, so matching follows
+the number of instances, and VREF's spread is least with as many in Q1 as in Q2. Nx = 8 keeps the 1:8 ratio.
+selft=0 because each unit dissipates about 10 nW (well below 1 mK) and the thermal node slows the solver.} 100 570 0 0 0.2 0.2 {}
 C {capa.sym} 900 200 0 0 {name=CW1 value=20f m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l39 lab=TAPA}
 C {lab_pin.sym} 900 230 0 0 {name=l40 lab=VSS}

@@ -171,7 +171,7 @@ def chopper():
 
 
 def comparator():
-    ports = [("INP", "in"), ("INN", "in"), ("CK", "in"), ("Q", "out"), ("VDD", "io"), ("VSS", "io")]
+    ports = [("INP", "in"), ("INN", "in"), ("CK", "in"), ("EN", "in"), ("Q", "out"), ("VDD", "io"), ("VSS", "io")]
     sheet = Sheet("comparator", ports)
 
     sheet.section("clock")
@@ -196,10 +196,11 @@ def comparator():
     sheet.inv("MBP", "OUTP", "OUTPB", "equal loads on OUTP and OUTN")
     sheet.inv("MBN", "OUTN", "OUTNB", "equal loads on OUTP and OUTN")
 
-    # Q = NAND(OUTNB, QB), QB = NAND(OUTPB, Q); OUTN rises when INP is above INN
+    # Q = NAND(OUTNB, QB), QB = NAND(OUTPB, Q, EN); OUTN rises when INP is above INN. EN low holds
+    # Q at 0 outside the calibration, so the latch never resolves on its own while VDD ramps.
     sheet.section("SR latch, holds Q between decisions")
     sheet.nand2("MQ", "OUTNB", "QB", "Q", note="NAND latch, minimum")
-    sheet.nand2("MQB", "OUTPB", "Q", "QB", note="NAND latch, minimum")
+    sheet.nand3("MQB", "OUTPB", "Q", "EN", "QB", note="NAND latch with its reset")
     sheet.inv("MD", "QB", "QD", "matches the load on Q")
 
     sheet.section("wire estimates")
@@ -211,8 +212,10 @@ def comparator():
 def ls_up():
     sheet = Sheet("ls_up", [("A", "in"), ("Y", "out"), ("VCORE", "io"), ("VDD", "io"), ("VSS", "io")])
 
+    # VCORE is up before VDD, so a VCORE PMOS with its bulk at VDD would forward-bias its source
+    # junction for the whole supply ramp. Its n-well is its own, tied to VCORE.
     sheet.section("input inverter on VCORE")
-    sheet.p("M1", "AB", "A", "VCORE", "2u", "0.4u", "bulk at VDD raises Vth, so wide")
+    sheet.p("M1", "AB", "A", "VCORE", "1u", "0.4u", "own n-well at VCORE", b="VCORE")
     sheet.n("M2", "AB", "A", "VSS", "0.5u", "0.45u", "minimum")
 
     sheet.section("cross-coupled shifter")
@@ -234,11 +237,12 @@ def ls_up():
 def ls_down():
     sheet = Sheet("ls_down", [("A", "in"), ("Y", "out"), ("VCORE", "io"), ("VDD", "io"), ("VSS", "io")])
 
-    # The gate may see VDD while its source sits at VCORE: the hv oxide takes it.
+    # The gate may see VDD while its source sits at VCORE: the hv oxide takes it. The PMOS share an
+    # n-well at VCORE, which never forward-biases while VDD ramps after VCORE.
     sheet.section("inverter pair on VCORE")
-    sheet.p("M1", "AB", "A", "VCORE", "2u", "0.4u", "bulk at VDD raises Vth, so wide")
+    sheet.p("M1", "AB", "A", "VCORE", "2u", "0.4u", "pulls up from VCORE against a full-VDD gate", b="VCORE")
     sheet.n("M2", "AB", "A", "VSS", "0.5u", "0.45u", "minimum")
-    sheet.p("M3", "Y", "AB", "VCORE", "2u", "0.4u", "bulk at VDD raises Vth, so wide")
+    sheet.p("M3", "Y", "AB", "VCORE", "1u", "0.4u", "own n-well at VCORE", b="VCORE")
     sheet.n("M4", "Y", "AB", "VSS", "0.5u", "0.45u", "minimum")
 
     sheet.section("wire estimates")
@@ -316,10 +320,10 @@ def clockgen():
     sheet.inv("MJN1", "JN", "JNB")
     sheet.inv("MJN2", "JNB", "INJN", "drives the injection capacitors", wn="1u", wp="2u")
 
-    # The sink discharges CA (26.3 units) through the low half and CB (one unit) from the rising
+    # The sink discharges CA (24.4 units) through the low half and CB (one unit) from the rising
     # edge on, so CB crosses the voltage left on CA at a fixed share of the period whatever the
-    # current. The CA units cover the comparator gate on CB (about 7% of a unit) and its 13 ns
-    # delay, which leaves td at T/46. NMOS switches hold S near
+    # current. The CA units cover the comparator gate on CB (about 7% of a unit) and the delay to
+    # CMPCK, which leaves td at T/46. NMOS switches hold S near
     # VDD - VGS, so the sink sees the same voltage on both ramps and CA has a DC path while CK is low.
     sheet.section("period-ratio delay: bias", columns=4)
     sheet.n("MB0", "IB", "IB", "VSS", "2u", "4u", "1 uA diode, long for matching")
@@ -327,8 +331,8 @@ def clockgen():
     sheet.n("MB2", "TT", "IB", "VSS", "8u", "4u", "4 uA comparator tail while enabled", ng=2)
 
     sheet.section("period-ratio delay: capacitors", columns=4)
-    sheet.mim("CA[25:0]", "CA", "VDD", "11u", "11u", "26 units hold the low half")
-    sheet.mim("CA26", "CA", "VDD", "6u", "6u", "a third of a unit trims the ratio to T/46")
+    sheet.mim("CA[23:0]", "CA", "VDD", "11u", "11u", "24 units hold the low half")
+    sheet.mim("CA24", "CA", "VDD", "6.7u", "6.7u", "a third of a unit trims the ratio to T/46")
     sheet.mim("CB1", "CB", "VDD", "11u", "11u", "one unit ramps from the rising edge")
 
     sheet.section("period-ratio delay: switches", columns=4)
@@ -336,8 +340,13 @@ def clockgen():
     sheet.n("MSB", "CB", "CKI", "S", "1u", "0.45u", "sink into CB while CK is high")
     sheet.p("MRB", "CB", "CKI", "VDD", "1u", "0.4u", "CB reset while CK is low")
     sheet.p("MRA", "CA", "RSTB", "VDD", "0.5u", "4u", "CA reset after the decision, about 20 uA, no supply spike")
-    sheet.nand2("MRS", "CKI", "FIRED", "RSTB")
+    sheet.nand2("MRS", "FIRE", "CKI", "RSTB")
+    sheet.p("MHA", "CA", "FLOAT", "VDD", "0.5u", "4u", "holds CA at VDD outside the calibration")
+    sheet.p("MHB", "CB", "FLOAT", "VDD", "0.5u", "4u", "holds CB at VDD outside the calibration")
 
+    # Once CB has crossed CA, the reset of CA only widens the difference, so FIRE stays high without a
+    # latch until CK falls. A latch set by this slow crossing regenerated inside one time step and
+    # stopped the transient solver (doc/failures.md).
     sheet.section("period-ratio delay: comparator", columns=4)
     sheet.n("MCA", "RD", "CB", "TC", "2u", "1u", "small gate, a few % of the CB unit")
     sheet.n("MCB", "RO", "CA", "TC", "2u", "1u", "matches MCA")
@@ -345,23 +354,17 @@ def clockgen():
     sheet.p("MLB", "RO", "RD", "VDD", "1u", "0.4u", "mirror load")
     sheet.n("MCE", "TC", "EN", "TT", "2u", "0.45u", "tail enable")
     sheet.p("MCR", "RO", "EN", "VDD", "0.5u", "0.4u", "holds RO high while disabled")
-    sheet.inv("MCO", "RO", "FIREP", "first-stage output to logic")
+    sheet.inv("MCO", "RO", "FIRE", "first-stage output to logic")
 
-    # CA is reset only after a decision, so a CA left low at power-up would never let the comparator
-    # fire. CB falling past this inverter's threshold sets the latch anyway and breaks that lock.
-    sheet.section("period-ratio delay: lock breaker", columns=4)
-    sheet.inv("MCL", "CB", "CBLOW", "long channel, little current on the slow ramp",
-              wn="0.5u", wp="0.5u", ln="4u", lp="4u")
-
-    sheet.section("period-ratio delay: fire latch and CMPCK", columns=4)
-    sheet.nor2("MF1", "CKB", "FIREDB", "FIRED", note="NOR latch, cleared while CK is low")
-    sheet.nor3("MF2", "FIREP", "CBLOW", "FIRED", "FIREDB", note="NOR latch, set by the comparator")
-    sheet.nor2("MF3", "CKB", "FIRED", "EN", note="comparator on from the rising edge until it fires")
-    sheet.nand2("MF4", "FIRED", "CMPEN", "CMPCKB")
+    # The ramp and its comparator run only while FLOAT is high, so RUN0 and RUN have no td events.
+    sheet.section("period-ratio delay: enable and CMPCK", columns=4)
+    sheet.nand2("MEN", "CKI", "FLOAT", "ENB", note="comparator on while CK and FLOAT are high")
+    sheet.inv("MENI", "ENB", "EN")
+    sheet.nand2("MF4", "FIRE", "CMPEN", "CMPCKB")
     sheet.inv("MF5", "CMPCKB", "CMPCK", "drives the comparator clock", wn="1u", wp="2u")
 
     sheet.section("wire estimates")
-    for net in ("CKB", "CKI", "P1", "P2", "P1D", "P2D", "S", "CA", "CB", "RD", "RO", "TC", "FIRED", "EN"):
+    for net in ("CKB", "CKI", "P1", "P2", "P1D", "P2D", "S", "CA", "CB", "RD", "RO", "TC", "FIRE", "EN"):
         sheet.wire(net)
     return sheet.write()
 

@@ -1,10 +1,11 @@
 * ullchopref top level
 *
-* The control logic is the d_cosim model chopref_logic, which the bench defines with the path of the
+* ullchopref_analog holds every analog block and the level shifters; ullchopref adds the control
+* logic. The logic is the d_cosim model chopref_logic, which the bench defines with the path of the
 * compiled build/cosim/chopref_cosim.vvp, because an included netlist can't know the project's root.
 
-.subckt ullchopref VDD VCORE VSS VREF CLK RST_N CAL_OVR CAL_IN4 CAL_IN3 CAL_IN2 CAL_IN1 CAL_IN0
-+ CAL_OUT4 CAL_OUT3 CAL_OUT2 CAL_OUT1 CAL_OUT0 READY CAL_ERR
+.subckt ullchopref_analog VDD VCORE VSS VREF CLK CMP LW4 LW3 LW2 LW1 LW0 LHOLD LFLOAT LEQ LINJ LPOL
++ LCMPEN
 
 * reference core and its start-up
 xcore VDD VSS VG TAPA TAPB VREF ISENSE bgr_core
@@ -18,7 +19,7 @@ xchout OUTP OUTN DEMP DEMN OAP OAPB OBN OBNB OAN OANB OBP OBPB VDD VSS chopper
 xint DEMN DEMP VG IBINT VDD VSS integrator
 
 * phase detector for the calibration
-xcmp V1P V1N CMPCK CMPQ VDD VSS comparator
+xcmp V1P V1N CMPCK FLOAT CMPQ VDD VSS comparator
 xlscmp CMPQ CMP VCORE VDD VSS ls_down
 
 * clocks and modes
@@ -36,6 +37,25 @@ xlseq LEQ EQ VCORE VDD VSS ls_up
 xlsinj LINJ INJ VCORE VDD VSS ls_up
 xlspol LPOL POL VCORE VDD VSS ls_up
 xlscmpen LCMPEN CMPEN VCORE VDD VSS ls_up
+
+* level-shifter input wires
+cw4 LW4 VSS 10f
+cw3 LW3 VSS 10f
+cw2 LW2 VSS 10f
+cw1 LW1 VSS 10f
+cw0 LW0 VSS 10f
+chold LHOLD VSS 10f
+cfloat LFLOAT VSS 10f
+ceq LEQ VSS 10f
+cinj LINJ VSS 10f
+cpol LPOL VSS 10f
+ccmpen LCMPEN VSS 10f
+.ends ullchopref_analog
+
+.subckt ullchopref VDD VCORE VSS VREF CLK RST_N CAL_OVR CAL_IN4 CAL_IN3 CAL_IN2 CAL_IN1 CAL_IN0
++ CAL_OUT4 CAL_OUT3 CAL_OUT2 CAL_OUT1 CAL_OUT0 READY CAL_ERR
+
+xa VDD VCORE VSS VREF CLK CMP LW4 LW3 LW2 LW1 LW0 LHOLD LFLOAT LEQ LINJ LPOL LCMPEN ullchopref_analog
 
 * control logic on VCORE
 * The input bridges switch at 30 and 70% of VCORE; the wrapper keeps the last clean level in between.
@@ -65,17 +85,6 @@ rout3 LW3 CAL_OUT3 2k
 rout2 LW2 CAL_OUT2 2k
 rout1 LW1 CAL_OUT1 2k
 rout0 LW0 CAL_OUT0 2k
-cw4 LW4 VSS 10f
-cw3 LW3 VSS 10f
-cw2 LW2 VSS 10f
-cw1 LW1 VSS 10f
-cw0 LW0 VSS 10f
-chold LHOLD VSS 10f
-cfloat LFLOAT VSS 10f
-ceq LEQ VSS 10f
-cinj LINJ VSS 10f
-cpol LPOL VSS 10f
-ccmpen LCMPEN VSS 10f
 
 .model chopref_in adc_bridge(in_low={0.3*vcore} in_high={0.7*vcore} rise_delay=0.2n fall_delay=0.2n)
 .model chopref_out dac_bridge(out_low=0 out_high={vcore} out_undef={0.5*vcore} t_rise=0.3n t_fall=0.3n

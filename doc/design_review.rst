@@ -2,12 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
-Each finding below came with a failing case worked through by hand calculation, and the plan was
-fixed before any circuit was drawn. The last column names the bench figure, test or run that covers the
-finding. Where that run belongs to a later part of the work, the entry says so, and the item stands in
-``signoff/pending`` until it exists. The rows of the powerup bench (vref_typ, settle, fsa_peak and
-the rest) are not yet judged in CI, because no 150-cycle whole-circuit run has gone through, so every
-finding covered by them is open until that bench runs.
+Each finding R1 to R12 came with a failing case worked through by hand calculation, and the plan was
+fixed before any circuit was drawn. A second review measured the first cut's whole-circuit run and
+read the revised plan (R13 to R22). The last column names the bench figure, test or run that covers
+the finding and what it gave. Where that run belongs to a later part of the work, the entry says so,
+and the item stands in ``signoff/pending`` until it exists.
 
 .. list-table::
    :header-rows: 1

@@ -134,3 +134,90 @@ at the start of the run.
 
 Fix. The runner in chopref/spice.py kills a run whose CPU time has not moved for 300 s and starts it
 once more. The deck is the same, so a run that goes through gives the same result.
+
+## VCORE inverters forward-biased their n-well while VDD ramped
+
+Cause. The input inverter of ls_up and both inverters of ls_down run from VCORE, but their PMOS bulks
+were tied to VDD. VCORE is up before VDD, so for most of the 10 us supply ramp each of these
+source junctions was forward-biased by up to 1.2 V, and VCORE fed the VDD rail through twelve
+junctions. The solver met exponential junction currents at every step of the ramp.
+
+Fix. Those PMOS sit in an n-well of their own tied to VCORE. The ls_up input PMOS went from 2 to
+1 um, since its threshold no longer carries the 0.6 V of back bias.
+
+## The comparator's SR latch resolved on its own while VDD ramped
+
+Cause. The NAND latch behind the StrongARM holds its state between decisions and had no reset, and
+the fire latch of the td circuit was only cleared while CK was low. A short deck of the whole
+circuit without the logic (word 10000, reltol 1e-3, first step 1 ns) stopped with 'timestep too
+small' at 3.51 us, at VDD = 0.63 V, with Q and QB both near 0.35 V: the latch was metastable and
+snapped as the supply rose. Removing the comparator from that deck let it pass 12 us, and so did
+removing clockgen or the integrator.
+
+Fix. The latch's second NAND takes a third input, EN, driven by FLOAT, so Q is held at 0 outside
+the calibration and while VDD ramps. In clockgen the fire latch and the ramp comparator's enable
+are cleared by FLOATB, and two PMOS hold CA and CB at VDD while FLOAT is low. The td ramp, its
+comparator and the fire latch therefore run only from the cycle after the gates are equalized to
+the end of CAL, and RUN0 and RUN have no td events (design review R20). The same deck then passed
+12 us, and clockgen_td reads td = 217.9 ns (T/45.9) in steady state and 217.3 ns in the first
+enabled cycle (schematic, tt, run outside CI).
+
+## Fewer HBT instances did not make the whole-circuit run cheaper
+
+Cause. The plan expected the 576 npn13G2 units to cost 45% of each Newton iteration. Measured here
+on the power-up deck (tt, 4 cycles from the ramp, reltol 1e-4, Sparse), the load time per Newton
+iteration was 5.45 ms with 576 units and 5.69 ms with the 256 units of the new core, and a profile
+of the deck (perf, 12 us, KLU) put 46% of the CPU in the PSP model's evaluation and about 11% in
+libm calls, with the VBIC code a small share. The circuit has about 640 PSP devices.
+
+Fix. None in the core: the 128 + 128 split stays for its matching (design review R16). The cost is
+set by the PSP device count, the Newton iterations a time point (about five) and the time points a
+period, so the work went into the number of time points (solver settings below).
+
+## The core's resistors were derived against a bench amplifier with an offset
+
+Cause. The first derivation of R1 and R3 for the 128 + 128 core closed the loop with a voltage-
+controlled source of gain 1000 from the taps to VG. Its output had to sit at VG, about 0.92 V,
+so the taps stood 0.92 mV apart, and with the tap-to-VREF gain of about 12 that bench read 11 mV
+above the chopped loop: 599.9 mV against 588.9 mV from the whole circuit without the logic (tt,
+cycles 22 to 25, reltol 1e-4). The same bench had put the first cut's VREF 11 mV high.
+
+Fix. The core is now solved by sweeping VG as a source at each temperature and taking VREF where
+the taps cross, which agreed with the whole circuit within 0.3 mV at tt and fast_hot. R1 and R2 went
+from 2471.7 to 2595 um (+5.0%) for the least worst-case box TC, and R3 from 2859.8 to 2982.6 um
+(+4.3%) for 600 mV at tt. The sweep gives 600.0 mV and 3.4 ppm/C at tt, 602.7 mV at slow_cold
+(17.8 ppm/C over 0 to 100 C) and 597.4 mV at fast_hot (12.0 ppm/C), schematic core alone.
+
+## Whole-circuit stops are one diverged Newton attempt that the retries cannot leave
+
+Cause. A copy of ngspice-45 built outside the project with per-iteration prints (same configure
+options as the installed one, same stop times, byte-identical waveforms with the prints off) was run
+on four short decks that stop: at 10.0018 us (end of the supply ramp and a clock edge), 9.82 us (no
+logic and no HBTs), and 2.82 us (logic, supply at 0.5 V). In every case one Newton attempt diverged:
+node voltages alternated in sign from one iteration to the next and grew to between 1e3 and 1e9 V
+before turning into NaN, starting on PSP internal nodes (#GP, #BP, #BI, #SI, #DI) of clockgen or of
+the FSA's degeneration chains, with VDD usually the first node to fail its test. No stop was a
+truncation-error rejection. After the diverged attempt every retry, down to a step of about 1e-19 s,
+started from NaN, because the OSDI devices evaluate at the previous iterate (ngspice's osdiload.c
+takes CKTrhsOld), which still held the diverged values, while ngspice forces at least 100 iterations
+an attempt. The device that the stop message names (Q1's last unit, a node, or 'cause unrecorded')
+is the last one whose test failed before the NaN and is not the cause.
+
+Fix, in part. The circuit causes above (VCORE wells, latches during the ramp, td events outside CAL)
+removed the stops during the ramp at reltol 1e-4 and, with the trapezoidal method, at 1e-3. The
+self-timed td events in CAL remained the most frequent place of a diverged attempt (the entries
+below). The retry path itself is ngspice's and is not changed here.
+
+## The td fire latch regenerated inside one time step
+
+Cause. After the changes above, whole power-up runs went through the supply ramp and RUN0 and then
+stopped in CAL, at 165 to 215 ns after a rising edge, which is the td comparator's crossing (tt, ss
+and ff, reltol 1e-4 and 1e-3, gear and trap; eleven runs between cycles 42 and 48). The crossing is
+a slow ramp on CB meeting the voltage held on CA, so the solver comes to it with steps of 20 to 50 ns,
+and the NOR latch behind the comparator then flipped inside one step.
+
+Fix. The latch is gone. Once CB has crossed CA, the reset of CA only widens the difference, so the
+comparator's output stays low without a latch until CK falls, and the comparator is enabled by CK and
+FLOAT alone. With one gate less in the path, td fell to 203 ns, and CA went from 26.3 to 24.4 units
+for 218.4 ns (T/45.8) in steady state and 218.1 ns in the first enabled cycle (clockgen_td, tt,
+outside CI). The stops in CAL remained (the next entry).
