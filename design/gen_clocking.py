@@ -360,7 +360,12 @@ def clockgen():
     sheet.section("period-ratio delay: enable and CMPCK", columns=4)
     sheet.nand2("MEN", "CKI", "FLOAT", "ENB", note="comparator on while CK and FLOAT are high")
     sheet.inv("MENI", "ENB", "EN")
-    sheet.nand2("MF4", "FIRE", "CMPEN", "CMPCKB")
+    # CMPCK is a pulse of about 20 ns from FIRE. The StrongARM regenerates in a few ns, and a clock
+    # held high for the rest of the half let the 150 mV swing of V1 flip it again, so Q showed the
+    # sign of V1 near the falling edge instead of at td (doc/failures.md).
+    sheet.inv("MFD", "FIRE", "FIREDN", "weak and loaded: the pulse width", wn="0.5u", wp="0.5u", ln="4u", lp="4u")
+    sheet.mim("CFD", "FIREDN", "VSS", "11u", "11u", "about 180 fF for a 20 ns pulse")
+    sheet.nand3("MF4", "FIRE", "FIREDN", "CMPEN", "CMPCKB")
     sheet.inv("MF5", "CMPCKB", "CMPCK", "drives the comparator clock", wn="1u", wp="2u")
 
     sheet.section("wire estimates")

@@ -221,3 +221,19 @@ comparator's output stays low without a latch until CK falls, and the comparator
 FLOAT alone. With one gate less in the path, td fell to 203 ns, and CA went from 26.3 to 24.4 units
 for 218.4 ns (T/45.8) in steady state and 218.1 ns in the first enabled cycle (clockgen_td, tt,
 outside CI). The stops in CAL remained (the next entry).
+
+## The StrongARM decided again after td
+
+Cause. CMPCK stayed high from td to the falling edge. During CAL, V1 swings about 150 mV either way,
+which turns one side of the comparator's input pair off, and the regenerated but undriven output
+then flipped back: in a run that went through CAL (tt, schematic, with the instrumented ngspice of
+the entry above, which restores the last accepted solution after a diverged attempt), Q was right at
+td in the first decision (V1 = -8.8 mV, Q = 0) and flipped to 1 at 5.0 us, and in the third decision
+it toggled four times between 4.0 and 4.2 us. The logic takes Q at the next rising edge, so it read
+the sign of V1 near the falling edge. The first pass ended at 10110 and the second at 01011 for an
+FSA whose peak sits at 0.914 fchop at word 10000, and the word 10001 put the peak at 0.895 fchop
+(fsa_core .ac at tt).
+
+Fix. CMPCK is now a pulse of about 24 ns from the crossing (a weak inverter with 180 fF delays
+FIRE into a NAND3 with FIRE and CMPEN), and the SR latch holds the decision from there. clockgen_td
+reads td = 219.3 ns (T/45.6) and the pulse ends 24.5 ns later (tt, outside CI).
