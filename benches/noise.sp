@@ -11,7 +11,10 @@ cload vref 0 1p
 
 vsupply vdd 0 {vdd} ac 1
 bloop vg 0 v = max(0.2, min(1.6, 0.95 - 1e4*(v(tapa) - v(tapb))))
-.nodeset v(vg)=0.95
+* The operating point starts from the settled core; from VG alone it failed and the transient
+* fallback found the state with the mirrors off.
+.nodeset v(vg)=0.925 v(xcore.a)=0.557 v(xcore.b)=0.557 v(tapa)=0.2787 v(tapb)=0.2787 v(vref)=0.6
++ v(xcore.e2)=0.502 v(isense)=0.7
 
 .control
 option sparse

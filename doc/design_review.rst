@@ -22,7 +22,7 @@ and the item stands in ``signoff/pending`` until it exists.
        came to 2.89 mV, so 30 samples exceed 3 mV about one time in three.
      - serious
      - Q1 64 and Q2 512 separate npn13G2 units, mirrors of about 3000 um2 at 0.3 V overdrive, core rppd
-       at w = 6 um. Budget 2.16 mV.
+       at w = 6 um. Budget 2.16 mV, now 2.02 mV with the split of R16.
      - Row vref_sigma (mismatch bench, 30 seeds). The one-group-at-a-time mismatch run outside CI
        belongs to the corners-and-mismatch part and has not been run.
    * - R2
@@ -82,17 +82,83 @@ and the item stands in ``signoff/pending`` until it exists.
      - fast_hot with a 30 mV comparator offset: one pass clips at 31, the mean puts f0 at 1.12 fchop.
      - moderate
      - StrongARM sized for sigma(Vos) below 3 mV; a pass ending at 00000 or 11111 sets CAL_ERR.
-     - comparator_os bench (30-sample run outside CI, recorded in the datasheet). The logic bench case
-       in which one pass rails belongs to the logic part and is not built.
+     - comparator_os bench: -0.005, -0.001 and -0.015 mV without mismatch at tt, slow_cold and fast_hot
+       (outside CI); the 30-sample run and the logic bench case in which one pass rails belong to later
+       parts and are not built.
    * - R11
      - The CPU budgets contradicted each other: 150 cycles at 4.5 s a period exceed 10 minutes.
      - moderate
      - selft=0 on the core npn13G2 units, calibration .ac inside the powerup bench, 15 CPU-minutes for
        the power-up.
-     - The README's CPU times, taken from the CI run. The power-up measured about 32 CPU-s a cycle at
-       tt, so the 15-minute budget is missed (doc/failures.md).
+     - The README's CPU times, taken from the CI run. The power-up cost 12.2 CPU-s a cycle at tt up to
+       its stop in CI, and no 150-cycle run goes through with the installed ngspice (R13, R14).
    * - R12
      - A separate calibration bench runs its own search, so a fault in the power-up's search could pass.
      - moderate
      - The powerup bench runs the .ac of fsa_core at the word its own calibration left on CAL_OUT.
      - Row fsa_peak, whose figure is powerup.peak_ratio.
+   * - R13
+     - tt, RUN0: 19 CPU-s a chop period (576 HBTs, 7.1 ms a Newton iteration, 560 steps a period).
+     - serious
+     - 256 HBT instances, KLU, reltol 1e-3 for the chopped transients after a tolerance check.
+     - Measured here: the 256 units left the load per iteration at 5.7 ms (the PSP devices take most of
+       it), and a 4-cycle deck from the ramp cost 88 s at reltol 1e-4 with Sparse and 31 s at 1e-3 with
+       KLU. Over cycles 30 to 40 (RUN0, tt) reltol 1e-3 and 1e-4 gave 600.049 and 600.055 mV and
+       ripples of 0.010 and 0.011 mV (trap), 600.053 and 600.055 mV (gear), within the 0.05 and 0.1 mV
+       asked, so 1e-3 with KLU is kept. The chosen power-up setting cost 12.2 CPU-s a cycle at tt up to
+       its stop in CI (5.6 with trap and a 50 ns step outside CI), so the 6 CPU-s budget is missed
+       (signoff/pending).
+   * - R14
+     - Random 'timestep too small' stops whose named device is not the cause.
+     - serious
+     - Find the structural cause with a short reproducer and mend it.
+     - Causes found and mended: VCORE PMOS wells at VDD, the comparator's SR latch and the td fire latch
+       resolving while VDD ramps, td events outside CAL, the fire latch inside a step, and a NAND order
+       (doc/failures.md). An instrumented ngspice showed every remaining stop to be one diverged Newton
+       attempt that the retries restart from. The reproducer is the ramp_start bench (30 us, no logic),
+       which goes through at tt. The power-up at the chosen setting stops at 480.2 us in CAL, and
+       ``make robust`` has not been run on the final netlists.
+   * - R15
+     - The settled-loop benches could not start from an .ic operating point.
+     - serious
+     - Mismatch from a generated settled state; tempco and supply_step from the discharged circuit.
+     - Belongs to the corners-and-mismatch part; not built, and the three rows are pending.
+   * - R16
+     - 64:512 diodes spent instances where they matter least.
+     - moderate
+     - Q1 128 units of Nx = 1, Q2 128 units of Nx = 8 (bgr_core).
+     - Built. The group-by-group mismatch run and vref_sigma belong to the mismatch part.
+   * - R17
+     - clockgen_td and comparator_os were run by no row.
+     - moderate
+     - ``make corners`` prints both at the three corners through ``signoff sim``.
+     - Built; the README records their figures.
+   * - R18
+     - The noise bench finds no operating point at slow_cold.
+     - moderate
+     - Find the cause and mend it.
+     - Belongs to the corners part; not changed here, the stretch row has no slow_cold figure.
+   * - R19
+     - A Q1 unit runs at 17 nA, so the first cut's resistors give 590.7 mV and a 91 ppm/C box at bcs.
+     - serious
+     - R1, R2 and R3 re-derived at 17 nA a unit.
+     - R1 and R2 +5.0%, R3 +4.3%; core sweep 600.0 mV and 3.4, 17.8, 12.0 ppm/C at tt, slow_cold,
+       fast_hot (schematic core alone); RUN0 of the whole circuit 600.05 mV at tt. Rows vref_typ,
+       vref_corners and tc_box stay pending with the power-up stops.
+   * - R20
+     - Gating td by CMPEN leaves the first decision without a sampled low half.
+     - serious
+     - td ramp, comparator and fire logic run during all of CAL and never in RUN0 or RUN.
+     - Built, gated by FLOAT; clockgen_td reads a td_first_ratio of 0.02189, 0.02204 and 0.02193 against
+       a td_ratio of 0.02193, 0.02219 and 0.02195 (tt, slow_cold, fast_hot, outside CI), and fsa_peak
+       stays pending.
+   * - R21
+     - One typical state is not a settled start elsewhere, and a stale include passes silently.
+     - serious
+     - Settled include only for the tt mismatch bench, with a netlist checksum.
+     - Belongs to the mismatch part; not built.
+   * - R22
+     - Collapsing the Krummenacher chains would move every gm by 8%.
+     - moderate
+     - The chains stay series devices.
+     - Kept as series devices; fsa_ac's hand_error_pct in CI.

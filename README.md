@@ -13,13 +13,13 @@ the mirror ratios rather than by amplifier offset. The control logic runs on the
    R1a┤       R2a┤
  TAPA─┤       TAPB┤   R0          startup (release and over-current clamp) ──> VG
    R1b┤  Q1     R2b┤  Q2
-      VSS  x64  VSS    x512
+      VSS x128  VSS  x128 (Nx = 8)
 
  TAPA,TAPB ─> chopper ─> fsa_core: Gm1 ─> V1 (bank) <─Gm2,Gm3─> V2 (bank), DC servo
                               ^ injection caps    │
                                                   ├─> Gm5 ─> chopper ─> integrator ─> VG
                                                   └─> comparator (StrongARM)
- CLK ─> ls_up ─> clockgen (phases, modes, square wave, comparator clock at T/46)
+ CLK ─> ls_up ─> clockgen (phases, modes, square wave, comparator pulse at T/46 in CAL)
  chopref_ctrl (SystemVerilog on VCORE) <── ls_down <── comparator
         └── word[4:0], modes ──> ls_up ──> fsa_core banks, clockgen
 ```
@@ -30,68 +30,81 @@ mean is the word) and RUN (loop closed with the calibrated word, READY at cycle 
 
 ## Results
 
-Every figure below comes from schematic netlists (no block is drawn yet) and names the bench that
-made it. The rows are those of signoff/ullchopref.limits.toml. Rows that are not met or not yet
-measured are listed in signoff/pending with their reason.
+Every figure below comes from schematic netlists (no block is drawn yet) and names the run that made
+it. The rows are those of signoff/ullchopref.limits.toml. Rows that are not met or not yet measured
+are listed in signoff/pending with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | fsa_gain (dB) | at least 40 | 46.47 | 46.45 | 45.93 | fsa_ac |
 | fsa_hand (%) | at most 20 | 2.10 | 1.84 | 4.10 | fsa_ac |
 | cmfb_pm (deg) | at least 60 | 74.8 | 77.0 | 73.1 | fsa_cmfb |
-| integrator_pm (deg) | at least 60 | 84.2 | 83.4 | 103.8 | integrator_ac |
-| vref_typ, vref_corners, chop_ripple, settle, fsa_peak, core_start, idd, bias_start | see the limits | not yet | not yet | not yet | powerup |
+| integrator_pm (deg) | at least 60 | 84.0 | 83.4 | 108.7 | integrator_ac |
+| vref_typ, vref_corners, chop_ripple, settle, fsa_peak, core_start, idd, bias_start | see the limits | stops in CAL | stops in CAL | stops in CAL | powerup |
 | vref_sigma, tc_box, loop_ring | see the limits | not run | not run | not run | mismatch, tempco, supply_step |
-| noise (uVrms, stretch) | at most 10 | 10.78 | operating point fails | 10.31 | noise |
+| noise (uVrms, stretch) | at most 10 | 0.15 (see below) | 627.9 (see below) | 10.38 | noise |
 
-These figures come from the clean-clone CI run of commit 23af8b8 on the schematic netlists. The noise
-figure is the .noise estimate of the noise bench with a noiseless bench amplifier in place of the
-chopped loop.
+The block rows come from the clean-clone CI run of commit 1599756. The noise figure is the .noise
+estimate of the noise bench with a noiseless bench amplifier in place of the chopped loop. In that run
+its operating point at tt failed and the transient fallback found the state with the mirrors off, so
+0.15 uVrms is not a figure of the core. The bench now starts from the settled core's node voltages and
+gives 10.86 uVrms at tt and 10.38 at fast_hot (run outside CI, same netlists). At slow_cold it gives
+627.9 uVrms from an operating point that converges, which has not been examined (design review R18).
 
-The power-up bench is built (`make typ`) but is not yet part of `signoff run`, so its rows stand in
-signoff/pending. No 150-cycle run with the logic has gone through yet: the runs with the logic
-active stopped with "timestep too small" at a clock edge or at the td comparator's decision, after 10
-to 270 us (doc/failures.md).
+The power-up bench runs in `signoff run` at the three corners, and with the installed ngspice none of
+its runs reaches cycle 150. At the setting it uses (gear, reltol 1e-3, KLU, 15 ns maximum step) the
+runs since the fixes in doc/failures.md go through the supply ramp and stop with 'timestep too small',
+mostly in CAL at a td crossing and sometimes at a clock edge. The CI run stopped at 480.2 us at tt, in
+the second decision cycle, at 450.2 us at slow_cold at a td crossing, and at 350.0 us at fast_hot at a
+clock edge in RUN0.
+An ngspice-45 copy built with per-iteration prints showed that each stop is one diverged Newton
+attempt that the retries then restart from (doc/failures.md). Up to the stop the runs read as planned.
+Over cycles 30 to 40 (RUN0, word 10000, tt) VREF is 600.05 mV with 0.010 mVpp of chop ripple and IDD is
+62.3 uA (schematic, runs outside CI at reltol 1e-3 and 1e-4, trap and gear).
 
-One clean-clone CI run of an earlier commit (08cebf2) went through all 150 cycles at tt, but with the
-logic not running, because of a path bug since fixed: the word stayed at 00000, no CAL took place, and
-CAL_OUT read 00000. Its figures (schematic, tt, about 80 minutes on one core) show the analog loop on
-its own:
+The same netlists went through all 150 cycles with that ngspice copy changed to restore the last
+accepted solution before each retry. Those runs are diagnostics, not sign-off, since the simulator is
+not the installed one (gear, reltol 1e-3, KLU, 50 ns step, 355 to 459 restores a run):
 
-| Figure | Value | Row limit |
-|---|---|---|
-| vref_mv, mean of cycles 130 to 150 | 601.32 | 594 to 606 |
-| ripple_mvpp | 0.0053 | at most 1 |
-| settle_cycles | 19 | at most 120 |
-| core_start_us | 5.75 | at most 100 |
-| bias_start_us | 8.95 | at most 100 |
-| idd_ua | 62.9 | at most 100 |
-| peak_ratio at word 00000 | 1.405 | 0.9 to 1.1 (no calibration ran) |
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| vref_mv, mean of cycles 130 to 150 | 594 to 606 (tt), 585 to 615 | 600.05 | 599.92 | 597.03 |
+| ripple_mvpp | at most 1 | 0.004 | 26.5 | 0.013 |
+| settle_cycles | at most 120 | 20 | 143 | 24 |
+| core_start_us | at most 100 | 5.74 | 6.67 | 4.86 |
+| bias_start_us | at most 100 | 8.95 | 10.14 | 7.96 |
+| idd_ua | at most 100 (tt) | 62.3 | 51.2 | 80.8 |
+| READY cycle, CAL_ERR | | 120, 0 | 120, 0 | 120, 0 |
+| calibrated word | | 01111 | 01000 | 01001 |
+| peak_ratio at that word | 0.9 to 1.1 | 0.935 | 1.110 | 0.999 |
 
-A run with the logic active (tt, schematic, maximum step 45 ns) went into CAL before it stopped at
-cycle 47 with "timestep too small" at the td comparator's decision. Up to there it read as planned.
-HOLD rose at the edge that starts cycle 40 and held VG at 919.47 mV and VREF at 601.70 mV. With the
-gates equalized and then floated, V1 swung about 153 mV either way with the injected square wave. The
-first decision, in cycle 43, cleared bit 4 and the trial word went from 10000 to 01000, the right way
-for an FSA that resonates at 0.914 fchop with word 10000 (fsa_ac).
+At slow_cold the loop did not settle in RUN0 and VREF sat near 1.0 V until RUN (doc/failures.md), so
+settle and ripple miss there. doc/powerup_tt.png plots the tt run: the over-current clamp holds VREF
+near 1.1 V while the Gm5 outputs reach their common mode, V1 clips while the coarse path brings VG up,
+VREF settles by cycle 20, V1 swings about 150 mV either way in CAL, the first pass searches down from
+16 to 13 and the second up to 17, and the word ends at 15.
 
-doc/powerup_tt.png plots that run. The core starts as VDD ramps, the over-current clamp holds VREF
-near 1.07 V while the Gm5 outputs reach their common mode, V1 clips for about 15 cycles while the coarse
-path brings VG up, and VREF settles by cycle 19. The same commit's fast_hot run stopped at cycle 77
-with VREF at 597.3 mV, and its slow_cold run stopped at 4.9 us.
+The other benches printed these figures (schematic, `signoff sim`, outside CI):
+
+| Figure | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|
+| td_ratio (td over the period) | 0.02193 (219.3 ns) | 0.02219 (221.9 ns) | 0.02195 (219.5 ns) | clockgen_td |
+| td_first_ratio (first enabled cycle) | 0.02189 | 0.02204 | 0.02193 | clockgen_td |
+| vos_mv (comparator offset, no mismatch) | -0.005 | -0.001 | -0.015 | comparator_os |
 
 ## Using it
 
 The project needs ngspice 45 with the IHP SG13G2 OSDI models under `$PDK_ROOT`, xschem, Icarus
 Verilog 13, Python 3 with NumPy, and `signoff`, the sign-off command of this machine. Only a last line
-of `SIGNOFF PASS` from `signoff run signoff/ullchopref.toml` means the design is signed off. While
+of `SIGNOFF PASS` from `signoff run` on signoff/ullchopref.toml and signoff/fsa_core.toml means the design is signed off. While
 items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles (about 80 CPU-minutes) and prints VREF, start-up times, the calibrated word and its FSA peak |
-| `make corners` | `signoff run` over signoff/ullchopref.toml: every bench at tt, slow_cold and fast_hot |
-| `make test` | the pytest tests of the measurement helpers, then `signoff run` |
+| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the CPU a chop period; with the installed ngspice it stops in CAL (above) |
+| `make corners` | `signoff run` on both configurations in signoff/, then clockgen_td and comparator_os at the three corners through `signoff sim` |
+| `make robust` | the tt power-up at a 37 ns maximum step and at reltol 1e-4, and the short start-up deck ramp_start; outside CI, not yet run on these netlists |
+| `make test` | the pytest tests of the measurement helpers, then `signoff run` on both configurations |
 | `python3 -m chopref.plot_powerup` | plots build/run/powerup.txt into doc/powerup_tt.png |
 
 Netlists are written from the xschem schematics under design/ by make and are not committed. Three
@@ -101,19 +114,25 @@ ngspice's d_cosim with Icarus.
 
 ## CPU time
 
-Each run uses one ngspice thread. The times below are the span of each run's folder in one clean-clone
-CI run (`.ci/run`, 5.4 minutes in all, 13 CPU-minutes, with one unrelated ngspice run sharing the 8
-cores). The planted fault reruns fsa_ac at the three corners in 92 s.
+Each run uses one ngspice thread. The block-bench times below are the span of each run's folder in the
+clean-clone CI run of commit 1599756 (12.6 minutes in all on 8 cores).
 
 | Bench | tt (s) | slow_cold (s) | fast_hot (s) |
 |---|---|---|---|
-| fsa_ac | 36 | 100 | 41 |
-| fsa_cmfb | 43 | 179 | 33 |
-| integrator_ac | 5 | 14 | 9 |
-| noise | 11 | 225 (its operating point fails) | 10 |
+| fsa_ac | 40 | 96 | 25 |
+| fsa_cmfb | 29 | 170 | 25 |
+| integrator_ac | 1 | 3 | 3 |
+| noise | 16 | 1 | 2 |
+| powerup (to its stop) | 590 | 530 | 430 |
 
-The power-up costs about 32 CPU-s a clock cycle at tt: its 150-cycle tt run in the CI run of commit
-08cebf2 took about 80 minutes on one core, against the plan's 15 (doc/failures.md).
+The planted fault reran fsa_ac at the three corners in 81 s.
+
+The power-up deck prints its cost from ngspice's `rusage` once it reaches its end. Up to its stop the
+tt run of the CI run spent 585.8 s of analysis time on 48 cycles, 12.2 CPU-s a cycle with the ramp and
+CAL included (10.9 in a run outside CI with the machine otherwise idle), against 6 CPU-s a period and
+20 CPU-minutes a run that the plan allows. With the trapezoidal method and a 50 ns step
+it took 5.6 CPU-s a cycle (245 s for 44 cycles), and the diagnostic 150-cycle runs above took 1027 to
+1064 s each. The short start-up deck ramp_start (30 us from the ramp, no logic) goes through at tt.
 
 ## Documents
 

@@ -237,3 +237,14 @@ FSA whose peak sits at 0.914 fchop at word 10000, and the word 10001 put the pea
 Fix. CMPCK is now a pulse of about 24 ns from the crossing (a weak inverter with 180 fF delays
 FIRE into a NAND3 with FIRE and CMPEN), and the SR latch holds the decision from there. clockgen_td
 reads td = 219.3 ns (T/45.6) and the pulse ends 24.5 ns later (tt, outside CI).
+
+## At slow_cold the loop does not settle in RUN0
+
+Cause. Not found yet. In the run at slow_cold with the instrumented ngspice (final netlists, gear,
+reltol 1e-3, KLU, 50 ns step), VREF stayed near 1.0 V with VG at 612 to 615 mV from cycle 38 through
+CAL, where the over-current clamp holds it, and the loop brought VREF to 600 mV only in RUN: VREF
+crossed 570 mV at cycle 115, rang at about 2 kHz, and was within 1.3 mVpp only after cycle 145, so
+settle read 143 cycles and chop_ripple 26.5 mVpp over cycles 130 to 150. The calibrated word was
+01000 with its peak at 1.110 fchop. The same run at tt and fast_hot settled by cycles 20 and 24.
+
+Fix. None yet; the corners part of the work takes it up, and the rows stand pending.
