@@ -17,7 +17,8 @@ RESET_RELEASE = 2.5 * PERIOD
 # benches, and a 15 ns maximum step, the setting that went furthest through CAL (doc/failures.md).
 SOLVER_OPTIONS = "reltol=1e-3 klu method=gear"
 MAX_STEP = 15e-9
-# CPU a chop period is taken over cycles 100 to 150, well into RUN.
+# The cost a chop period is taken over cycles 100 to 150, well into RUN. This build's rusage reports
+# elapsed time, which is the CPU time of the single-thread run on an unloaded core.
 COST_FROM = 100
 CPU_SECONDS = 4 * 3600
 VVP = ROOT / "build" / "cosim" / "chopref_cosim.vvp"
@@ -183,11 +184,11 @@ def main(argv=None):
     marks = cpu_seconds(log)
     if len(marks) != 2:
         raise SimulationError(f"rusage gave {len(marks)} CPU marks, not 2: see {folder / 'powerup.log'}")
-    result["cpu_total_s"] = marks[1]
+    result["elapsed_total_s"] = marks[1]
     if args.cycles > COST_FROM:
-        result["cpu_period_s"] = (marks[1] - marks[0]) / (args.cycles - COST_FROM)
+        result["elapsed_period_s"] = (marks[1] - marks[0]) / (args.cycles - COST_FROM)
     else:
-        result["cpu_period_s"] = marks[1] / args.cycles
+        result["elapsed_period_s"] = marks[1] / args.cycles
 
     from chopref.fsa_ac import peak_ratio
     result["peak_ratio"] = peak_ratio(result["cal_word"], header, netlist, folder / "peak")

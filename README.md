@@ -101,7 +101,7 @@ items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the CPU a chop period; with the installed ngspice it stops in CAL (above) |
+| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage`; with the installed ngspice it stops in CAL (above) |
 | `make corners` | `signoff run` on both configurations in signoff/, then clockgen_td and comparator_os at the three corners through `signoff sim` |
 | `make robust` | the tt power-up at a 37 ns maximum step and at reltol 1e-4, and the short start-up deck ramp_start; outside CI, not yet run on these netlists |
 | `make test` | the pytest tests of the measurement helpers, then `signoff run` on both configurations |
@@ -127,10 +127,11 @@ clean-clone CI run of commit 1599756 (12.6 minutes in all on 8 cores).
 
 The planted fault reran fsa_ac at the three corners in 81 s.
 
-The power-up deck prints its cost from ngspice's `rusage` once it reaches its end. Up to its stop the
-tt run of the CI run spent 585.8 s of analysis time on 48 cycles, 12.2 CPU-s a cycle with the ramp and
-CAL included (10.9 in a run outside CI with the machine otherwise idle), against 6 CPU-s a period and
-20 CPU-minutes a run that the plan allows. With the trapezoidal method and a 50 ns step
+The power-up deck prints its cost from ngspice's `rusage` once it reaches its end (this ngspice build
+reports elapsed time, which for one thread on a core of its own is its CPU time). Up to its stop the
+tt run of the CI run spent 585.8 s of analysis time on 48 cycles, 12.2 s a cycle with the ramp and CAL
+included (10.9 in a run outside CI), against 6 CPU-s a period and 20 CPU-minutes a run that the plan
+allows. With the trapezoidal method and a 50 ns step
 it took 5.6 CPU-s a cycle (245 s for 44 cycles), and the diagnostic 150-cycle runs above took 1027 to
 1064 s each. The short start-up deck ramp_start (30 us from the ramp, no logic) goes through at tt.
 
