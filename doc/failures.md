@@ -140,10 +140,11 @@ once more. The deck is the same, so a run that goes through gives the same resul
 Cause. The input inverter of ls_up and both inverters of ls_down run from VCORE, but their PMOS bulks
 were tied to VDD. VCORE is up before VDD, so for most of the 10 us supply ramp each of these
 source junctions was forward-biased by up to 1.2 V, and VCORE fed the VDD rail through twelve
-junctions. The solver met exponential junction currents at every step of the ramp.
+junctions.
 
 Fix. Those PMOS sit in an n-well of their own tied to VCORE. The ls_up input PMOS went from 2 to
-1 um, since its threshold no longer carries the 0.6 V of back bias.
+1 um, since its threshold no longer carries the 0.6 V of back bias. On its own this did not remove the
+stop at 3.51 us of the short deck in the next entry.
 
 ## The comparator's SR latch resolved on its own while VDD ramped
 
@@ -172,7 +173,7 @@ libm calls, with the VBIC code a small share. The circuit has about 640 PSP devi
 
 Fix. None in the core: the 128 + 128 split stays for its matching (design review R16). The cost is
 set by the PSP device count, the Newton iterations a time point (about five) and the time points a
-period, so the work went into the number of time points (solver settings below).
+period, so the work went into the number of time points (design review R13).
 
 ## The core's resistors were derived against a bench amplifier with an offset
 
@@ -180,7 +181,8 @@ Cause. The first derivation of R1 and R3 for the 128 + 128 core closed the loop 
 controlled source of gain 1000 from the taps to VG. Its output had to sit at VG, about 0.92 V,
 so the taps stood 0.92 mV apart, and with the tap-to-VREF gain of about 12 that bench read 11 mV
 above the chopped loop: 599.9 mV against 588.9 mV from the whole circuit without the logic (tt,
-cycles 22 to 25, reltol 1e-4). The same bench had put the first cut's VREF 11 mV high.
+cycles 22 to 25, reltol 1e-4). For the first cut's core the same bench read 612.4 mV, against the
+601.3 mV of its whole-circuit run.
 
 Fix. The core is now solved by sweeping VG as a source at each temperature and taking VREF where
 the taps cross, which agreed with the whole circuit within 0.3 mV at tt and fast_hot. R1 and R2 went
@@ -204,9 +206,14 @@ an attempt. The device that the stop message names (Q1's last unit, a node, or '
 is the last one whose test failed before the NaN and is not the cause.
 
 Fix, in part. The circuit causes above (VCORE wells, latches during the ramp, td events outside CAL)
-removed the stops during the ramp at reltol 1e-4 and, with the trapezoidal method, at 1e-3. The
-self-timed td events in CAL remained the most frequent place of a diverged attempt (the entries
-below). The retry path itself is ngspice's and is not changed here.
+removed the stops during the ramp at reltol 1e-4, with the trapezoidal method at 1e-3, and with gear
+at 1e-3 and a step of 20 ns or less. The self-timed td events in CAL remained the most frequent place
+of a diverged attempt (the entries below), and clock edges the next. A second instrumented copy that
+restores the last accepted solution before each retry took the same netlists through all 150 cycles
+at the three corners with 355 to 459 retries a run, each recovering at its first smaller step (README,
+diagnostic runs). The retry path is ngspice's and is not changed in the project, so the power-up
+rows stand pending; the clean-clone CI run stopped at 480.2 us at tt, 450.2 us at slow_cold and
+350.0 us at fast_hot.
 
 ## The td fire latch regenerated inside one time step
 
