@@ -137,7 +137,9 @@ and the item stands in ``signoff/pending`` until it exists.
      - The noise bench finds no operating point at slow_cold.
      - moderate
      - Find the cause and mend it.
-     - Belongs to the corners part; not changed here, the stretch row has no slow_cold figure.
+     - The bench now starts its operating point from the settled core, which gives 10.86 uVrms at tt
+       (it had found the state with the mirrors off). At slow_cold the operating point converges and
+       gives 627.9 uVrms, which has not been examined; the rest belongs to the corners part.
    * - R19
      - A Q1 unit runs at 17 nA, so the first cut's resistors give 590.7 mV and a 91 ppm/C box at bcs.
      - serious

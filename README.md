@@ -42,19 +42,20 @@ are listed in signoff/pending with their reason.
 | integrator_pm (deg) | at least 60 | 84.0 | 83.4 | 108.7 | integrator_ac |
 | vref_typ, vref_corners, chop_ripple, settle, fsa_peak, core_start, idd, bias_start | see the limits | stops in CAL | stops in CAL | stops in CAL | powerup |
 | vref_sigma, tc_box, loop_ring | see the limits | not run | not run | not run | mismatch, tempco, supply_step |
-| noise (uVrms, stretch) | at most 10 | 0.15 (see below) | 627.9 (see below) | 10.38 | noise |
+| noise (uVrms, stretch) | at most 10 | 10.86 | 627.9 (see below) | 10.38 | noise |
 
-The block rows come from the clean-clone CI run of commit 1599756. The noise figure is the .noise
-estimate of the noise bench with a noiseless bench amplifier in place of the chopped loop. In that run
-its operating point at tt failed and the transient fallback found the state with the mirrors off, so
-0.15 uVrms is not a figure of the core. The bench now starts from the settled core's node voltages and
-gives 10.86 uVrms at tt and 10.38 at fast_hot (run outside CI, same netlists). At slow_cold it gives
-627.9 uVrms from an operating point that converges, which has not been examined (design review R18).
+The block rows come from the clean-clone CI run of commit c3bbf11. The noise figure is the .noise
+estimate of the noise bench with a noiseless bench amplifier in place of the chopped loop. Its
+operating point now starts from the settled core's node voltages; from VG alone it failed at tt and
+the transient fallback found the state with the mirrors off (0.15 uVrms in the CI run of commit
+1599756). At slow_cold it gives 627.9 uVrms from an operating point that converges, which has not
+been examined (design review R18).
 
 The power-up bench runs in `signoff run` at the three corners, and with the installed ngspice none of
 its runs reaches cycle 150. At the setting it uses (gear, reltol 1e-3, KLU, 15 ns maximum step) the
 runs since the fixes in doc/failures.md go through the supply ramp and stop with 'timestep too small',
-mostly in CAL at a td crossing and sometimes at a clock edge. The CI run stopped at 480.2 us at tt, in
+mostly in CAL at a td crossing and sometimes at a clock edge. The CI runs of commits 1599756 and
+c3bbf11 both stopped at 480.2 us at tt, in
 the second decision cycle, at 450.2 us at slow_cold at a td crossing, and at 350.0 us at fast_hot at a
 clock edge in RUN0.
 An ngspice-45 copy built with per-iteration prints showed that each stop is one diverged Newton
@@ -114,23 +115,24 @@ ngspice's d_cosim with Icarus.
 
 ## CPU time
 
-Each run uses one ngspice thread. The block-bench times below are the span of each run's folder in the
-clean-clone CI run of commit 1599756 (12.6 minutes in all on 8 cores).
+Each run uses one ngspice thread. The times below are the span of each run's folder in the
+clean-clone CI run of commit c3bbf11 (14.4 minutes in all on 8 cores, with two unrelated ngspice runs
+sharing the machine).
 
 | Bench | tt (s) | slow_cold (s) | fast_hot (s) |
 |---|---|---|---|
-| fsa_ac | 40 | 96 | 25 |
-| fsa_cmfb | 29 | 170 | 25 |
-| integrator_ac | 1 | 3 | 3 |
-| noise | 16 | 1 | 2 |
-| powerup (to its stop) | 590 | 530 | 430 |
+| fsa_ac | 31 | 106 | 26 |
+| fsa_cmfb | 33 | 170 | 25 |
+| integrator_ac | 2 | 6 | 4 |
+| noise | 1 | 1 | 1 |
+| powerup (to its stop) | 671 | 626 | 491 |
 
-The planted fault reran fsa_ac at the three corners in 81 s.
+The planted fault reran fsa_ac at the three corners in 92 s.
 
 The power-up deck prints its cost from ngspice's `rusage` once it reaches its end (this ngspice build
 reports elapsed time, which for one thread on a core of its own is its CPU time). Up to its stop the
-tt run of the CI run spent 585.8 s of analysis time on 48 cycles, 12.2 s a cycle with the ramp and CAL
-included (10.9 in a run outside CI), against 6 CPU-s a period and 20 CPU-minutes a run that the plan
+tt run spent 585.8 s of analysis time on 48 cycles in the CI run of commit 1599756, 12.2 s a cycle with
+the ramp and CAL included (663.3 s in the shared run of c3bbf11, 10.9 s a cycle outside CI), against 6 CPU-s a period and 20 CPU-minutes a run that the plan
 allows. With the trapezoidal method and a 50 ns step
 it took 5.6 CPU-s a cycle (245 s for 44 cycles), and the diagnostic 150-cycle runs above took 1027 to
 1064 s each. The short start-up deck ramp_start (30 us from the ramp, no logic) goes through at tt.
