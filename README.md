@@ -56,8 +56,8 @@ its runs reaches cycle 150. At the setting it uses (gear, reltol 1e-3, KLU, 15 n
 runs since the fixes in doc/failures.md go through the supply ramp and stop with 'timestep too small',
 mostly in CAL at a td crossing and sometimes at a clock edge. The CI runs of commits 1599756 and
 c3bbf11 both stopped at 480.2 us at tt, in the second decision cycle, at 450.2 us at slow_cold at a td
-crossing, and at 350.0 us at fast_hot at a clock edge in RUN0. An ngspice-45 copy built with per-
-iteration prints showed that each stop is one diverged Newton attempt that the retries then restart
+crossing, and at 350.0 us at fast_hot at a clock edge in RUN0. An ngspice-45 copy built with
+per-iteration prints showed that each stop is one diverged Newton attempt that the retries then restart
 from (doc/failures.md). Up to the stop the runs read as planned.
 Over cycles 30 to 40 (RUN0, word 10000, tt) VREF is 600.05 mV with 0.010 mVpp of chop ripple and IDD is
 62.3 uA (schematic, runs outside CI at reltol 1e-3 and 1e-4, trap and gear).
