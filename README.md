@@ -59,6 +59,10 @@ c3bbf11 both stopped at 480.2 us at tt, in the second decision cycle, at 450.2 u
 crossing, and at 350.0 us at fast_hot at a clock edge in RUN0. An ngspice-45 copy built with
 per-iteration prints showed that each stop is one diverged Newton attempt that the retries then restart
 from (doc/failures.md). Up to the stop the runs read as planned.
+One run outside CI with the trapezoidal method and a 10 ns step (tt, installed ngspice, 2758 s)
+reached cycle 150 with VREF at 600.06 mV, 0.004 mVpp of ripple and settle at 20 cycles, but its first
+StrongARM decision was resolved inside one time step to the wrong state and the calibration railed
+(CAL_ERR = 1, word 11110, peak at 0.698 fchop, doc/failures.md).
 Over cycles 30 to 40 (RUN0, word 10000, tt) VREF is 600.05 mV with 0.010 mVpp of chop ripple and IDD is
 62.3 uA (schematic, runs outside CI at reltol 1e-3 and 1e-4, trap and gear).
 

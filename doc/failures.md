@@ -255,3 +255,18 @@ settle read 143 cycles and chop_ripple 26.5 mVpp over cycles 130 to 150. The cal
 01000 with its peak at 1.110 fchop. The same run at tt and fast_hot settled by cycles 20 and 24.
 
 Fix. None yet; the corners part of the work takes it up, and the rows stand pending.
+
+## A StrongARM decision resolved inside one time step took the wrong state
+
+Cause. One power-up run with the installed ngspice went through all 150 cycles at tt, with the
+trapezoidal method, reltol 1e-3, KLU and a 10 ns maximum step (final netlists, outside CI, 2758 s,
+18.4 s a cycle): VREF 600.06 mV, ripple 0.004 mVpp, settle 20 cycles, core_start 5.74 us,
+bias_start 8.95 us, IDD 62.3 uA, READY in cycle 120. Its calibration failed. In the first decision
+CMPCK rose and the comparator resolved within the same 10 ns step, with V1 at -11.0 mV, to Q = 1,
+the state for a positive V1, and Q then rang by 50 mV from point to point. Later decisions resolved
+over several steps and followed V1. Both passes railed (11101 and 11111), CAL_ERR rose, and the word
+11110 puts the peak at 0.698 fchop. A bistable latch integrated over one step far longer than its
+regeneration can land in either state whatever its input, so the decision was the solver's.
+
+Fix. None yet. Every decision has to be resolved at steps well below the StrongARM's regeneration
+time; with the gear runs at 15 ns the decisions followed V1 but the runs stopped (the entries above).
