@@ -116,8 +116,9 @@ and the item stands in ``signoff/pending`` until it exists.
        resolving while VDD ramps, td events outside CAL, the fire latch inside a step, and a NAND order
        (doc/failures.md). An instrumented ngspice showed every remaining stop to be one diverged Newton
        attempt that the retries restart from. The reproducer is the ramp_start bench (30 us, no logic),
-       which goes through at tt. The power-up at the chosen setting stops at 480.2 us in CAL, and
-       ``make robust`` has not been run on the final netlists.
+       which goes through at tt. The power-up at the chosen setting stops at 480.2 us in CAL, one
+       run with trap and a 10 ns step reached cycle 150 but resolved its first decision inside one
+       step to the wrong state, and ``make robust`` has not been run on the final netlists.
    * - R15
      - The settled-loop benches could not start from an .ic operating point.
      - serious
