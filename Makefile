@@ -38,7 +38,7 @@ typ: all
 # short start-up deck, each in its own folder; outside CI.
 robust: all
 	SIGNOFF_DIR=build/robust/step37 $(PYTHON) -m chopref.powerup --max-step 37e-9
-	SIGNOFF_DIR=build/robust/reltol4 $(PYTHON) -m chopref.powerup --options reltol=1e-4
+	SIGNOFF_DIR=build/robust/reltol4 $(PYTHON) -m chopref.powerup --options "reltol=1e-4 klu method=gear"
 	signoff sim $(CONFIG) ramp_start --corner tt
 
 corners: all
