@@ -23,7 +23,7 @@ rcmpen cmpen vdd 1k
 xrbias vdd ib vss rppd w=1u l=3500u b=0 m=1
 
 xdut ck hold float eq inj pol cmpen iap iapb ibn ibnb ian ianb ibp ibpb
-+ oap oapb obn obnb oan oanb obp obpb injp injn cmpck ib vdd vss clockgen
++ oap oapb obn obnb oan oanb obp obpb injp injn cmpck trk ib vdd vss clockgen
 
 * input chopper on the taps, Gm1 gates as the load
 vtapa tapa_src 0 0.27
@@ -50,13 +50,13 @@ rv1p v1_src v1p 100k
 rv1n v1_src v1n 100k
 cv1p v1p 0 0.24p
 cv1n v1n 0 0.24p
-xcmp v1p v1n cmpck float q vdd vss comparator
+xcmp v1p v1n cmpck float trk q vdd vss comparator
 cinjp injp 0 50f
 cinjn injn 0 50f
 
 .control
 set num_threads=1
-save ck cmpck iap iapb ibn ibnb ian ianb ibp ibpb oap oapb obn obnb oan oanb obp obpb vdd
+save ck cmpck trk injp iap iapb ibn ibnb ian ianb ibp ibpb oap oapb obn obnb oan oanb obp obpb vdd
 * The latches and the floating ramp capacitors defeat the operating point, so the run starts
 * from zero with uic and the first period serves as settling.
 tran 1n 41.6u 0 2n uic
@@ -103,14 +103,20 @@ let nonoverlap_ns = 1e9*nonoverlap
 meas tran start_1 when v(ck)=$&th rise=1 td=20.5u
 meas tran start_2 when v(ck)=$&th rise=1 td=30.5u
 meas tran start_3 when v(ck)=$&th rise=1 td=40.5u
-meas tran fire_2 when v(cmpck)=$&th rise=1 td=30.5u
-meas tran fire_3 when v(cmpck)=$&th rise=1 td=40.5u
-meas tran fire_low when v(cmpck)=$&th fall=1 td=30.5u
+meas tran hold_2 when v(trk)=$&th fall=1 td=30.5u
+meas tran hold_3 when v(trk)=$&th fall=1 td=40.5u
+meas tran inject_2 when v(injp)=$&th rise=1 td=30.5u
+meas tran inject_3 when v(injp)=$&th rise=1 td=40.5u
+meas tran fall_2 when v(ck)=$&th fall=1 td=30.5u
+meas tran decide_2 when v(cmpck)=$&th rise=1 td=30.5u
 
-let td_first_ratio = (fire_2 - start_2)/(start_2 - start_1)
-let td_ratio = (fire_3 - start_3)/(start_3 - start_2)
-let td_ns = 1e9*(fire_3 - start_3)
-let cmpck_high_ns = 1e9*(fire_low - start_2)
-print td_ratio td_first_ratio td_ns nonoverlap_ns cmpck_high_ns
+* td runs from the edge of the injected square wave to the opening of the track-and-hold. CMPCK
+* must rise only after the falling edge.
+let td_first_ratio = (hold_2 - inject_2)/(start_2 - start_1)
+let td_ratio = (hold_3 - inject_3)/(start_3 - start_2)
+let td_ns = 1e9*(hold_3 - inject_3)
+let injection_delay_ns = 1e9*(inject_3 - start_3)
+let cmpck_after_fall_ns = 1e9*(decide_2 - fall_2)
+print td_ratio td_first_ratio td_ns injection_delay_ns nonoverlap_ns cmpck_after_fall_ns
 .endc
 .end

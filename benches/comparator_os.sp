@@ -12,12 +12,14 @@ rn inn_src inn 100k
 cp inp 0 0.24p
 cn inn 0 0.24p
 
-* one decision at 105 ns, 5 ns edges
-vck ck_src 0 pulse(0 {vdd} 100n 5n 5n 245n 500n)
+* the track-and-hold opens at 80 ns and the decision starts at 105 ns, 5 ns edges
+vtrk trk_src 0 pwl(0 {vdd} 80n {vdd} 85n 0)
+rtrk trk_src trk 1k
+vck ck_src 0 pulse(0 {vdd} 100n 5n 5n 2.9u 6u)
 rck ck_src ck 1k
 
 ren en vdd 1k
-xdut inp inn ck en q vdd vss comparator
+xdut inp inn ck en trk q vdd vss comparator
 xload q qcore vcore vdd vss ls_down
 
 .control
@@ -33,7 +35,7 @@ repeat 16
   let vneg = vcm - mid/2
   alter vp dc = $&vpos
   alter vn dc = $&vneg
-  tran 0.5n 400n
+  tran 0.5n 3u
   let half = v(vdd)[0]/2
   if v(q)[length(v(q)) - 1] > half
     let high = mid

@@ -33,6 +33,7 @@ PROBES = {
     "cmpq": "v(xtop.xa.cmpq)",
     "hold": "v(xtop.lhold)",
     "cmpck": "v(xtop.xa.cmpck)",
+    "trk": "v(xtop.xa.trk)",
     "ready": "v(ready)",
     "cal_err": "v(cal_err)",
     "m1": "@n.xtop.xa.xcore.xm1.nsg13_hv_pmos[ids]",

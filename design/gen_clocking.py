@@ -10,8 +10,10 @@ NMOS = "sg13g2_pr/sg13_hv_nmos.sym"
 PMOS = "sg13g2_pr/sg13_hv_pmos.sym"
 MIM = "sg13g2_pr/cap_cmim.sym"
 
-# logic gate sizes
-WN, WP, LN, LP = "0.5u", "1u", "0.45u", "0.4u"
+# Logic gate sizes. Channels of 2 um give edges of about 1 ns, which a 100 kHz clock never
+# notices, and keep the supply spikes beside the core small. With minimum channels a solver step
+# spanned several 50 ps gates, and its Newton solve diverged (doc/failures.md).
+WN, WP, LN, LP = "0.5u", "1u", "2u", "2u"
 
 
 class Sheet:
@@ -105,25 +107,36 @@ class Sheet:
         self.p(f"{name}p", y, a, "VDD", wp, lp, note)
         self.n(f"{name}n", y, a, "VSS", wn, ln)
 
-    def nand2(self, name, a, b, y, note="logic minimum"):
-        self.p(f"{name}pa", y, a, "VDD", WP, LP, note)
-        self.p(f"{name}pb", y, b, "VDD", WP, LP)
-        self.n(f"{name}na", y, a, f"{name}_x", "1u", LN, "series pair at twice the width")
-        self.n(f"{name}nb", f"{name}_x", b, "VSS", "1u", LN)
+    # A stack node between two off devices has almost no capacitance, and the solver's Newton
+    # updates there grew to volts. 6 fF of MIM gives it a time constant near the gate's own.
+    def stack(self, node):
+        self.mim(f"C{node}", node, "VSS", "2u", "2u")
 
-    def nand3(self, name, a, b, c, y, note="logic minimum"):
-        self.p(f"{name}pa", y, a, "VDD", WP, LP, note)
-        self.p(f"{name}pb", y, b, "VDD", WP, LP)
-        self.p(f"{name}pc", y, c, "VDD", WP, LP)
-        self.n(f"{name}na", y, a, f"{name}_x", "1.5u", LN, "stack of three")
-        self.n(f"{name}nb", f"{name}_x", b, f"{name}_z", "1.5u", LN)
-        self.n(f"{name}nc", f"{name}_z", c, "VSS", "1.5u", LN)
+    def nand2(self, name, a, b, y, note="logic minimum", short=False):
+        ln, lp = ("1u", "1u") if short else (LN, LP)
+        self.p(f"{name}pa", y, a, "VDD", WP, lp, note)
+        self.p(f"{name}pb", y, b, "VDD", WP, lp)
+        self.n(f"{name}na", y, a, f"{name}_x", "1u", ln, "series pair at twice the width")
+        self.n(f"{name}nb", f"{name}_x", b, "VSS", "1u", ln)
+        self.stack(f"{name}_x")
+
+    def nand3(self, name, a, b, c, y, note="logic minimum", short=False):
+        ln, lp = ("1u", "1u") if short else (LN, LP)
+        self.p(f"{name}pa", y, a, "VDD", WP, lp, note)
+        self.p(f"{name}pb", y, b, "VDD", WP, lp)
+        self.p(f"{name}pc", y, c, "VDD", WP, lp)
+        self.n(f"{name}na", y, a, f"{name}_x", "1.5u", ln, "stack of three")
+        self.n(f"{name}nb", f"{name}_x", b, f"{name}_z", "1.5u", ln)
+        self.n(f"{name}nc", f"{name}_z", c, "VSS", "1.5u", ln)
+        self.stack(f"{name}_x")
+        self.stack(f"{name}_z")
 
     def nor2(self, name, a, b, y, note="logic minimum"):
         self.p(f"{name}pa", f"{name}_x", a, "VDD", "2u", LP, "series pair at twice the width")
         self.p(f"{name}pb", y, b, f"{name}_x", "2u", LP)
         self.n(f"{name}na", y, a, "VSS", WN, LN, note)
         self.n(f"{name}nb", y, b, "VSS", WN, LN)
+        self.stack(f"{name}_x")
 
     def nor3(self, name, a, b, c, y, note="logic minimum"):
         self.p(f"{name}pa", f"{name}_x", a, "VDD", "3u", LP, "stack of three")
@@ -132,6 +145,8 @@ class Sheet:
         self.n(f"{name}na", y, a, "VSS", WN, LN, note)
         self.n(f"{name}nb", y, b, "VSS", WN, LN)
         self.n(f"{name}nc", y, c, "VSS", WN, LN)
+        self.stack(f"{name}_x")
+        self.stack(f"{name}_z")
 
     def aoi22(self, name, a1, a2, b1, b2, y, note="y = !(a1 a2 + b1 b2)"):
         self.p(f"{name}pa1", f"{name}_x", a1, "VDD", "2u", LP, note)
@@ -142,6 +157,8 @@ class Sheet:
         self.n(f"{name}na2", f"{name}_a", a2, "VSS", "1u", LN)
         self.n(f"{name}nb1", y, b1, f"{name}_b", "1u", LN)
         self.n(f"{name}nb2", f"{name}_b", b2, "VSS", "1u", LN)
+        for node in ("x", "a", "b"):
+            self.stack(f"{name}_{node}")
 
     def write(self):
         path = HERE / f"{self.cell}.sch"
@@ -171,24 +188,37 @@ def chopper():
 
 
 def comparator():
-    ports = [("INP", "in"), ("INN", "in"), ("CK", "in"), ("EN", "in"), ("Q", "out"), ("VDD", "io"), ("VSS", "io")]
+    ports = [("INP", "in"), ("INN", "in"), ("CK", "in"), ("EN", "in"), ("TRK", "in"), ("Q", "out"),
+             ("VDD", "io"), ("VSS", "io")]
     sheet = Sheet("comparator", ports)
+
+    # The pair's gates hold V1 from td, and the StrongARM decides after the falling edge. A
+    # decision at td regenerated inside one solver step when V1 sat near its zero crossing.
+    sheet.section("track and hold")
+    sheet.n("MSP", "HP", "TRK", "INP", "1u", "0.45u", "about 10 k at V1's 0.39 V, short for little charge")
+    sheet.n("MSN", "HN", "TRK", "INN", "1u", "0.45u", "matches MSP")
 
     sheet.section("clock")
     sheet.inv("MI1", "CK", "CKB", "drives tail and four resets", wn="1u", wp="2u")
 
     sheet.section("StrongARM, PMOS input")
-    sheet.p("MT", "T", "CKB", "VDD", "8u", "0.4u", "tail switch, stays in triode")
-    sheet.p("M1", "X1", "INP", "T", "8u", "4u", "32 um2 for 1.1 mV sigma of the pair")
-    sheet.p("M2", "X2", "INN", "T", "8u", "4u", "32 um2 for 1.1 mV sigma of the pair")
+    sheet.p("MT", "T", "CKB", "VDD", "1u", "20u", "about 1.4 uA, so the decision takes about 500 ns")
+    sheet.p("M1", "X1", "HP", "T", "8u", "4u", "32 um2 for 1.1 mV sigma, about 100 fF of hold capacitance")
+    sheet.p("M2", "X2", "HN", "T", "8u", "4u", "32 um2 for 1.1 mV sigma, about 100 fF of hold capacitance")
     sheet.p("M3", "OUTP", "OUTN", "X1", "4u", "1u", "latch, 4 um2 so its offset divides well below the pair's")
     sheet.p("M4", "OUTN", "OUTP", "X2", "4u", "1u", "latch, 4 um2 so its offset divides well below the pair's")
     sheet.n("M5", "OUTP", "OUTN", "VSS", "2u", "1u", "latch pull-down, 2 um2")
     sheet.n("M6", "OUTN", "OUTP", "VSS", "2u", "1u", "latch pull-down, 2 um2")
 
+    # The latch regenerates with a time constant of about 15 ns, which the solver follows with its
+    # longest steps. Faster regeneration happened inside one step and the Newton solve diverged.
+    sheet.section("slow regeneration")
+    sheet.mim("COP", "OUTP", "VSS", "14u", "14u", "about 300 fF")
+    sheet.mim("CON", "OUTN", "VSS", "14u", "14u", "about 300 fF")
+
     sheet.section("reset to VSS while CK is low")
     for node, name in (("OUTP", "MR1"), ("OUTN", "MR2"), ("X1", "MR3"), ("X2", "MR4")):
-        sheet.n(name, node, "CKB", "VSS", "0.5u", "0.45u", "minimum, resets within the low half")
+        sheet.n(name, node, "CKB", "VSS", "0.5u", LN, "resets within the high half")
 
     # Equal inverters isolate OUTP and OUTN from the SR latch, whose input load depends on its state
     # and would otherwise bias the regeneration toward the last decision.
@@ -204,7 +234,7 @@ def comparator():
     sheet.inv("MD", "QB", "QD", "matches the load on Q")
 
     sheet.section("wire estimates")
-    for net in ("T", "X1", "X2", "OUTP", "OUTN", "OUTPB", "OUTNB", "Q", "QB"):
+    for net in ("HP", "HN", "T", "X1", "X2", "OUTP", "OUTN", "OUTPB", "OUTNB", "Q", "QB"):
         sheet.wire(net)
     return sheet.write()
 
@@ -215,14 +245,16 @@ def ls_up():
     # VCORE is up before VDD, so a VCORE PMOS with its bulk at VDD would forward-bias its source
     # junction for the whole supply ramp. Its n-well is its own, tied to VCORE.
     sheet.section("input inverter on VCORE")
-    sheet.p("M1", "AB", "A", "VCORE", "1u", "0.4u", "own n-well at VCORE", b="VCORE")
-    sheet.n("M2", "AB", "A", "VSS", "0.5u", "0.45u", "minimum")
+    sheet.p("M1", "AB", "A", "VCORE", "1u", LP, "own n-well at VCORE", b="VCORE")
+    sheet.n("M2", "AB", "A", "VSS", "0.5u", LN, "logic size")
 
+    # The pull-downs win within the clock edge at every corner, so the latch never regenerates late
+    # in a long solver step. With 2 um pull-downs it flipped 30 ns after the edge at slow_cold.
     sheet.section("cross-coupled shifter")
-    sheet.n("M3", "XB", "A", "VSS", "2u", "0.45u", "beats the load with 1.08 V drive")
-    sheet.n("M4", "X", "AB", "VSS", "2u", "0.45u", "beats the load with 1.08 V drive")
-    sheet.p("M5", "XB", "X", "VDD", "0.5u", "1u", "weak load")
-    sheet.p("M6", "X", "XB", "VDD", "0.5u", "1u", "weak load")
+    sheet.n("M3", "XB", "A", "VSS", "4u", "0.5u", "64 times the load's W/L, wins at 1.08 V and 0 C")
+    sheet.n("M4", "X", "AB", "VSS", "4u", "0.5u", "64 times the load's W/L, wins at 1.08 V and 0 C")
+    sheet.p("M5", "XB", "X", "VDD", "0.5u", "4u", "weak load")
+    sheet.p("M6", "X", "XB", "VDD", "0.5u", "4u", "weak load")
 
     sheet.section("output buffer")
     sheet.inv("M7", "XB", "Y", "Y follows A", wn="1u", wp="2u")
@@ -240,10 +272,10 @@ def ls_down():
     # The gate may see VDD while its source sits at VCORE: the hv oxide takes it. The PMOS share an
     # n-well at VCORE, which never forward-biases while VDD ramps after VCORE.
     sheet.section("inverter pair on VCORE")
-    sheet.p("M1", "AB", "A", "VCORE", "2u", "0.4u", "pulls up from VCORE against a full-VDD gate", b="VCORE")
-    sheet.n("M2", "AB", "A", "VSS", "0.5u", "0.45u", "minimum")
-    sheet.p("M3", "Y", "AB", "VCORE", "1u", "0.4u", "own n-well at VCORE", b="VCORE")
-    sheet.n("M4", "Y", "AB", "VSS", "0.5u", "0.45u", "minimum")
+    sheet.p("M1", "AB", "A", "VCORE", "2u", LP, "pulls up from VCORE against a full-VDD gate", b="VCORE")
+    sheet.n("M2", "AB", "A", "VSS", "0.5u", LN, "logic size")
+    sheet.p("M3", "Y", "AB", "VCORE", "1u", LP, "own n-well at VCORE", b="VCORE")
+    sheet.n("M4", "Y", "AB", "VSS", "0.5u", LN, "logic size")
 
     sheet.section("wire estimates")
     for net in ("AB", "Y"):
@@ -253,7 +285,7 @@ def ls_down():
 
 def clockgen():
     outputs = ["IAP", "IAPB", "IBN", "IBNB", "IAN", "IANB", "IBP", "IBPB",
-               "OAP", "OAPB", "OBN", "OBNB", "OAN", "OANB", "OBP", "OBPB", "INJP", "INJN", "CMPCK"]
+               "OAP", "OAPB", "OBN", "OBNB", "OAN", "OANB", "OBP", "OBPB", "INJP", "INJN", "CMPCK", "TRK"]
     ports = [(name, "in") for name in ("CK", "HOLD", "FLOAT", "EQ", "INJ", "POL", "CMPEN")]
     ports += [(name, "out") for name in outputs]
     ports += [("IB", "io"), ("VDD", "io"), ("VSS", "io")]
@@ -274,16 +306,16 @@ def clockgen():
     sheet.nor2("MP2", "CKI", "P1D", "P2")
     for phase in ("P1", "P2"):
         sheet.inv(f"MD{phase}a", phase, f"{phase}DB", "long channel for the non-overlap delay",
-                  wn="0.5u", wp="0.5u", ln="2.5u", lp="2.5u")
+                  wn="0.5u", wp="0.5u", ln="8u", lp="8u")
         sheet.inv(f"MD{phase}b", f"{phase}DB", f"{phase}D", "long channel for the non-overlap delay",
-                  wn="0.5u", wp="0.5u", ln="2.5u", lp="2.5u")
+                  wn="0.5u", wp="0.5u", ln="8u", lp="8u")
 
     # EQ closes A-N (or A-P) only after B-N (or B-P) has opened.
     sheet.section("EQ break before make")
     sheet.inv("MDEa", "EQ", "EQS1", "long channel for the break-before-make delay",
-              wn="0.5u", wp="0.5u", ln="4u", lp="4u")
+              wn="0.5u", wp="0.5u", ln="12u", lp="12u")
     sheet.inv("MDEb", "EQS1", "EQS", "long channel for the break-before-make delay",
-              wn="0.5u", wp="0.5u", ln="4u", lp="4u")
+              wn="0.5u", wp="0.5u", ln="12u", lp="12u")
     sheet.nand2("MEQ", "EQ", "EQS", "EQDB")
 
     sheet.section("input chopper gating")
@@ -320,19 +352,20 @@ def clockgen():
     sheet.inv("MJN1", "JN", "JNB")
     sheet.inv("MJN2", "JNB", "INJN", "drives the injection capacitors", wn="1u", wp="2u")
 
-    # The sink discharges CA (24.4 units) through the low half and CB (one unit) from the rising
+    # The sink discharges CA (23.3 units) through the low half and CB (one unit) from the rising
     # edge on, so CB crosses the voltage left on CA at a fixed share of the period whatever the
-    # current. The CA units cover the comparator gate on CB (about 7% of a unit) and the delay to
-    # CMPCK, which leaves td at T/46. NMOS switches hold S near
-    # VDD - VGS, so the sink sees the same voltage on both ramps and CA has a DC path while CK is low.
+    # current. The CA units cover the comparator gate on CB (about 7% of a unit), the delay to TRK
+    # and the 25 ns of the square-wave driver, which leaves td at T/46 from the injected edge. NMOS
+    # switches hold S near VDD - VGS, so the sink sees the same voltage on both ramps and CA has a DC
+    # path while CK is low.
     sheet.section("period-ratio delay: bias", columns=4)
     sheet.n("MB0", "IB", "IB", "VSS", "2u", "4u", "1 uA diode, long for matching")
     sheet.n("MB1", "S", "IB", "VSS", "1u", "4u", "0.5 uA ramp sink")
     sheet.n("MB2", "TT", "IB", "VSS", "8u", "4u", "4 uA comparator tail while enabled", ng=2)
 
     sheet.section("period-ratio delay: capacitors", columns=4)
-    sheet.mim("CA[23:0]", "CA", "VDD", "11u", "11u", "24 units hold the low half")
-    sheet.mim("CA24", "CA", "VDD", "6.7u", "6.7u", "a third of a unit trims the ratio to T/46")
+    sheet.mim("CA[22:0]", "CA", "VDD", "11u", "11u", "23 units hold the low half")
+    sheet.mim("CA23", "CA", "VDD", "5.9u", "5.9u", "trims td from the injection edge to T/46")
     sheet.mim("CB1", "CB", "VDD", "11u", "11u", "one unit ramps from the rising edge")
 
     sheet.section("period-ratio delay: switches", columns=4)
@@ -340,7 +373,7 @@ def clockgen():
     sheet.n("MSB", "CB", "CKI", "S", "1u", "0.45u", "sink into CB while CK is high")
     sheet.p("MRB", "CB", "CKI", "VDD", "1u", "0.4u", "CB reset while CK is low")
     sheet.p("MRA", "CA", "RSTB", "VDD", "0.5u", "4u", "CA reset after the decision, about 20 uA, no supply spike")
-    sheet.nand2("MRS", "FIRE", "CKI", "RSTB")
+    sheet.nand2("MRS", "FIRED", "CKI", "RSTB")
     sheet.p("MHA", "CA", "FLOAT", "VDD", "0.5u", "4u", "holds CA at VDD outside the calibration")
     sheet.p("MHB", "CB", "FLOAT", "VDD", "0.5u", "4u", "holds CB at VDD outside the calibration")
 
@@ -354,22 +387,34 @@ def clockgen():
     sheet.p("MLB", "RO", "RD", "VDD", "1u", "0.4u", "mirror load")
     sheet.n("MCE", "TC", "EN", "TT", "2u", "0.45u", "tail enable")
     sheet.p("MCR", "RO", "EN", "VDD", "0.5u", "0.4u", "holds RO high while disabled")
-    sheet.inv("MCO", "RO", "FIRE", "first-stage output to logic")
+    # The path from RO to TRK sets td, so it has 1 um channels: with 2 um gates it added 30 ns,
+    # which moved by 13 ns from tt to slow_cold.
+    sheet.inv("MCO", "RO", "FIRE", "small load on RO", ln="1u", lp="1u")
+    # The reset of CA waits until FIRE has settled. Started by FIRE itself, it closed a loop
+    # through the comparator that regenerated inside one solver step at ss and 1.98 V.
+    sheet.inv("MDFa", "FIREB", "FIRED", "long channel, about 10 ns", wn="0.5u", wp="0.5u", ln="8u", lp="8u")
 
     # The ramp and its comparator run only while FLOAT is high, so RUN0 and RUN have no td events.
     sheet.section("period-ratio delay: enable and CMPCK", columns=4)
     sheet.nand2("MEN", "CKI", "FLOAT", "ENB", note="comparator on while CK and FLOAT are high")
     sheet.inv("MENI", "ENB", "EN")
-    # CMPCK is a pulse of about 20 ns from FIRE. The StrongARM regenerates in a few ns, and a clock
-    # held high for the rest of the half let the 150 mV swing of V1 flip it again, so Q showed the
-    # sign of V1 near the falling edge instead of at td (doc/failures.md).
-    sheet.inv("MFD", "FIRE", "FIREDN", "weak and loaded: the pulse width", wn="0.5u", wp="0.5u", ln="4u", lp="4u")
-    sheet.mim("CFD", "FIREDN", "VSS", "11u", "11u", "about 180 fF for a 20 ns pulse")
-    sheet.nand3("MF4", "FIRE", "FIREDN", "CMPEN", "CMPCKB")
+    # CMPEN leaves the logic just after the rising edge, while CKB may still be high, so its rising
+    # edge is delayed past the fall of CKB before it gates CMPCK and TRK. Its fall stays prompt.
+    sheet.section("comparator clock and track-and-hold", columns=4)
+    sheet.inv("MDCa", "CMPEN", "CMPENDB", "long channel, about 10 ns", wn="0.5u", wp="0.5u", ln="8u", lp="8u")
+    sheet.inv("MDCb", "CMPENDB", "CMPEND", "long channel, about 10 ns", wn="0.5u", wp="0.5u", ln="8u", lp="8u")
+    sheet.nand2("MCS", "CMPEN", "CMPEND", "CMPENSB")
+    sheet.inv("MCSI", "CMPENSB", "CMPENS")
+    sheet.nand3("MF4", "CKB", "CMPENS", "FLOAT", "CMPCKB")
     sheet.inv("MF5", "CMPCKB", "CMPCK", "drives the comparator clock", wn="1u", wp="2u")
+    # TRK falls at td or at the falling edge and rises at the next rising edge. FIRE falls only
+    # after CKI and EN, so CKB is already high when it does and SMP has no gap.
+    sheet.inv("MFB", "FIRE", "FIREB", "on the td path", ln="1u", lp="1u")
+    sheet.nand2("MSM", "FIREB", "CKI", "SMP", short=True)
+    sheet.nand3("MTK", "SMP", "CMPENS", "FLOAT", "TRK", short=True)
 
     sheet.section("wire estimates")
-    for net in ("CKB", "CKI", "P1", "P2", "P1D", "P2D", "S", "CA", "CB", "RD", "RO", "TC", "FIRE", "EN"):
+    for net in ("CKB", "CKI", "P1", "P2", "P1D", "P2D", "S", "CA", "CB", "RD", "RO", "TC", "FIRE", "EN", "TRK"):
         sheet.wire(net)
     return sheet.write()
 

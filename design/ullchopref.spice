@@ -19,13 +19,13 @@ xchout OUTP OUTN DEMP DEMN OAP OAPB OBN OBNB OAN OANB OBP OBPB VDD VSS chopper
 xint DEMN DEMP VG IBINT VDD VSS integrator
 
 * phase detector for the calibration
-xcmp V1P V1N CMPCK FLOAT CMPQ VDD VSS comparator
+xcmp V1P V1N CMPCK FLOAT TRK CMPQ VDD VSS comparator
 xlscmp CMPQ CMP VCORE VDD VSS ls_down
 
 * clocks and modes
 xlsclk CLK CK VCORE VDD VSS ls_up
 xclk CK HOLD FLOAT EQ INJ POL CMPEN IAP IAPB IBN IBNB IAN IANB IBP IBPB
-+ OAP OAPB OBN OBNB OAN OANB OBP OBPB INJP INJN CMPCK IBCLK VDD VSS clockgen
++ OAP OAPB OBN OBNB OAN OANB OBP OBPB INJP INJN CMPCK TRK IBCLK VDD VSS clockgen
 xlsw4 LW4 W4 VCORE VDD VSS ls_up
 xlsw3 LW3 W3 VCORE VDD VSS ls_up
 xlsw2 LW2 W2 VCORE VDD VSS ls_up

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 Each finding R1 to R12 came with a failing case worked through by hand calculation, and the plan was
 fixed before any circuit was drawn. A second review measured the first cut's whole-circuit run and
-read the revised plan (R13 to R22). The last column names the bench figure, test or run that covers
-the finding and what it gave. Where that run belongs to a later part of the work, the entry says so,
+read the revised plan (R13 to R22). A third review read the plan with the comparator behind a
+track-and-hold and 2 um logic (R23 and R24). The last column names the bench figure, test or run that
+covers the finding and what it gave. Where that run belongs to a later part of the work, the entry says so,
 and the item stands in ``signoff/pending`` until it exists.
 
 .. list-table::
@@ -165,3 +166,25 @@ and the item stands in ``signoff/pending`` until it exists.
      - moderate
      - The chains stay series devices.
      - Kept as series devices; fsa_ac's hand_error_pct in CI.
+   * - R23
+     - The ramp comparator's output and the gates to TRK add their delay to td. With 2 um gates and a
+       comparator output of 0.25 uA into 18 fF the reviewer put it at 65 ns, moving by about 21 ns
+       over the corners against the 20 ns of the window that the budget leaves.
+     - serious
+     - The inverter on the ramp comparator's output and the two gates to TRK have 1 um channels. With
+       2 um gates there the delay was about 30 ns and td moved by 13.8 ns. td is measured from the
+       injected edge, which the 2 um square-wave driver puts 24 to 31 ns after CK, and CA went to
+       23.3 units.
+     - clockgen_td reads td from the injected edge to the TRK edge: 216.4, 214.9 and 219.8 ns at tt,
+       slow_cold and fast_hot (outside CI, make corners prints it).
+   * - R24
+     - CMPEN rises just after the rising edge that starts a deciding cycle, while CKB can still be
+       high for 1 to 2 ns, so CMPCK gives a runt evaluation and TRK a short hold at the chop edge.
+     - moderate
+     - CMPEN's rising edge is delayed by about 10 ns (two 8 um inverters and a NAND) before it gates
+       CMPCK and TRK. FIRE, which the reviewer took to stay high, clears at every falling edge, and it
+       falls only after CKB has risen, so TRK has no gap there.
+     - clockgen_td prints cmpck_after_fall_ns, the delay from the falling edge to CMPCK (12.2, 15.9
+       and 11.3 ns at tt, slow_cold and fast_hot, outside CI). The power-up's CMPCK and TRK
+       waveforms at the deciding cycles have not yet been read for runts.
+

@@ -18,15 +18,23 @@ the mirror ratios rather than by amplifier offset. The control logic runs on the
  TAPA,TAPB ─> chopper ─> fsa_core: Gm1 ─> V1 (bank) <─Gm2,Gm3─> V2 (bank), DC servo
                               ^ injection caps    │
                                                   ├─> Gm5 ─> chopper ─> integrator ─> VG
-                                                  └─> comparator (StrongARM)
- CLK ─> ls_up ─> clockgen (phases, modes, square wave, comparator pulse at T/46 in CAL)
+                                                  └─> track-and-hold ─> comparator (StrongARM)
+ CLK ─> ls_up ─> clockgen (phases, modes, square wave, sample at T/46 in CAL)
  chopref_ctrl (SystemVerilog on VCORE) <── ls_down <── comparator
         └── word[4:0], modes ──> ls_up ──> fsa_core banks, clockgen
 ```
 
 The power-up runs in three states counted in clock cycles: RUN0 (cycles 0 to 40, loop closed with
 word 10000), CAL (40 to 82, integrator held, two SAR passes with inverted injection whose rounded
-mean is the word) and RUN (loop closed with the calibrated word, READY at cycle 120).
+mean is the word) and RUN (loop closed with the calibrated word, READY at cycle 120). In each
+deciding cycle of CAL the comparator's gates hold V1 from td = T/46 after the injected edge, the
+StrongARM decides on that sample after the falling edge, and the logic reads its SR latch at the
+next rising edge.
+
+The logic gates of the analog part have 2 um channels and edges of about 1 ns, and the StrongARM
+regenerates over a few ns. This keeps the transient solver's Newton iterations from diverging on the
+kit's PSP model, which has no voltage limiting (doc/failures.md), and costs nothing at a 100 kHz
+clock.
 
 ## Results
 

@@ -270,3 +270,67 @@ regeneration can land in either state whatever its input, so the decision was th
 
 Fix. None yet. Every decision has to be resolved at steps well below the StrongARM's regeneration
 time; with the gear runs at 15 ns the decisions followed V1 but the runs stopped (the entries above).
+
+## Fast logic and late regenerations made the Newton solves diverge
+
+Cause. A reduced deck (clockgen, comparator, level shifters and bias, with V1 from two sine sources
+through 100 k and 0.24 pF, reltol 1e-3, KLU, gear, 15 ns step, 20 periods, benches/clock_stress.sp
+in its first form) reproduced the stops of the whole circuit in 2 minutes instead of 40. An
+instrumented ngspice that prints every failed Newton solve (outside the repo) counted one at nearly
+every rising edge, 4.8 ns into the 5 ns clock edge at a 2.2 ns step, and one at most td events. Four
+separate causes showed up one after another:
+
+- Minimum-length gates. The whole path from the CLK level shifter through the phase, square-wave
+  and gating logic switched inside one 1 to 2 ns step. The kit's PSP model has no voltage limiting,
+  so a gate whose input moved by a few hundred mV got a Newton update of several volts on its
+  output, and the next gate amplified it (a dangling inverter output in ls_up reached 7.8 V in the
+  first iteration).
+- Stack nodes. The node between two series devices has well under 1 fF of its own, and its updates
+  grew to volts when both devices were off. 5 fF on each stack node alone took the edge failures of
+  clockgen to zero, 2 fF did not.
+- Regeneration late in a long step. With 2 um pull-downs the CLK level shifter flipped 38 ns after
+  the edge at slow_cold, when the steps had grown to 8 ns. The StrongARM regenerated at td inside a
+  5 to 15 ns step, and so did the loop through the CA reset (FIRE reset CA, which pushed the ramp
+  comparator further).
+- LTE rejections. A step that converged across a switching event but was then rejected for its
+  truncation error restarted from the rejected, later state, and the smaller step failed from
+  there.
+
+Fix. The logic gates use 2 um channels (edges of about 1 ns), every stack node has a 6 fF MIM
+capacitor, the CLK shifter's pull-downs are 64 times its loads and flip within the clock edge, the
+StrongARM runs from a 1 um by 20 um tail with 100 fF on each output so it regenerates over a few ns
+(300 fF since the entry below),
+its decision moved to just after the falling edge on a sample held from td, and the CA reset waits
+for FIRE through a 10 ns delay. The reduced deck then ran 20 periods at tt, ss and 0 C, ff and
+100 C, and both crossings of the supply at 1.62 and 1.98 V, with no failed solve in 9 of 10 runs
+(V1 crossing zero 70 ns before td and at td) and 7 in the tenth (ss, 0 C, 1.98 V), all recovered.
+
+## The td path with 2 um gates moved td by 13 ns
+
+Cause. With every gate at 2 um the path from the ramp comparator to the track-and-hold added about
+30 ns, and clockgen_td read td = 247.6, 260.6 and 246.8 ns at tt, slow_cold and fast_hot, a spread
+of 13.8 ns against the 5 ns that the calibration budget gives td. With minimum channels on that path
+the reduced deck failed a Newton solve at every td event at ff, 100 C and 1.62 V.
+
+Fix. The inverter on the ramp comparator's output and the two gates to TRK have 1 um channels, and
+td from the rising edge of CK read 217.7, 223.3 and 219.1 ns at tt, slow_cold and fast_hot. The
+square-wave driver, now of 2 um gates, puts the injected edge 24 to 31 ns after CK, and the FSA sees
+only that edge in CAL, so clockgen_td now measures td from the injected edge. CA went from 24.4 to
+23.3 units, and td reads 216.4, 214.9 and 219.8 ns (T/46.2, T/46.5 and T/45.5) at tt, slow_cold and
+fast_hot, outside CI.
+
+## Whole power-up runs after the clock-path fixes
+
+Cause. With the fixes above, whole power-up runs (schematic, gear, reltol 1e-3, KLU, outside CI, the
+instrumented ngspice counting failed solves) went through RUN0 and CAL at tt and fast_hot at a 15 ns
+step and at tt at reltol 1e-4. Two runs stopped. At tt with a 37 ns step the StrongARM's
+regeneration, with 100 fF on each output and a time constant of about 5 ns, fell inside one 37 ns
+step in the decision of cycle 52 (525.3 us). At slow_cold with a 15 ns step the run stopped in RUN0
+at 140.11 us, 110 ns after a rising edge: the non-overlap delay let P1 rise that late, when the steps
+had grown to 8.7 ns, and the gating NANDs and switch drivers behind P1 (2 um gates, about 3 ns each at
+ss and 0 C) switched inside one step, with the output chopper's gate drive overshooting to -5.5 V in
+the third iteration.
+
+Fix. The StrongARM's output capacitors went from 100 to 300 fF, for a time constant of about 15 ns.
+The late phase edge at slow_cold has no fix yet.
+
