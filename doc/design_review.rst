@@ -106,9 +106,9 @@ and the item stands in ``signoff/pending`` until it exists.
        it), and a 4-cycle deck from the ramp cost 88 s at reltol 1e-4 with Sparse and 31 s at 1e-3 with
        KLU. Over cycles 30 to 40 (RUN0, tt) reltol 1e-3 and 1e-4 gave 600.049 and 600.055 mV and
        ripples of 0.010 and 0.011 mV (trap), 600.053 and 600.055 mV (gear), within the 0.05 and 0.1 mV
-       asked, so 1e-3 with KLU is kept. The chosen power-up setting cost 12.2 CPU-s a cycle at tt up to
-       its stop in CI (5.6 with trap and a 50 ns step outside CI), so the 6 CPU-s budget is missed
-       (signoff/pending).
+       asked, so 1e-3 with KLU is kept. With the 2 um logic the tt power-up costs 10.4 CPU-s a cycle
+       in RUN and 1794 s for 150 cycles (signoff sim, outside CI), so the 6 CPU-s and 20 CPU-minute
+       budgets are missed (signoff/pending).
    * - R14
      - Random 'timestep too small' stops whose named device is not the cause.
      - serious
@@ -116,10 +116,14 @@ and the item stands in ``signoff/pending`` until it exists.
      - Causes found and mended: VCORE PMOS wells at VDD, the comparator's SR latch and the td fire latch
        resolving while VDD ramps, td events outside CAL, the fire latch inside a step, and a NAND order
        (doc/failures.md). An instrumented ngspice showed every remaining stop to be one diverged Newton
-       attempt that the retries restart from. The reproducer is the ramp_start bench (30 us, no logic),
-       which goes through at tt. The power-up at the chosen setting stops at 480.2 us in CAL, one
-       run with trap and a 10 ns step reached cycle 150 but resolved its first decision inside one
-       step to the wrong state, and ``make robust`` has not been run on the final netlists.
+       attempt that the retries restart from. A second reproducer, clock_stress (clockgen, comparator
+       and shifters, 20 periods), counted failed solves at nearly every clock edge and td event and
+       led to the clock-path fixes: 2 um logic, stack capacitors, the decision moved after the
+       falling edge on a held sample, a slow StrongARM and a delayed CA reset (doc/failures.md). The
+       power-up at the chosen setting now goes through 150 cycles at tt and slow_cold (signoff sim)
+       and stops at fast_hot at a td event at 680.23 us. ``make robust`` has not been run on the
+       final netlists; on earlier ones reltol 1e-4 went through and a 37 ns step stopped at a td
+       event at 770.2 us.
    * - R15
      - The settled-loop benches could not start from an .ic operating point.
      - serious
@@ -153,9 +157,9 @@ and the item stands in ``signoff/pending`` until it exists.
      - Gating td by CMPEN leaves the first decision without a sampled low half.
      - serious
      - td ramp, comparator and fire logic run during all of CAL and never in RUN0 or RUN.
-     - Built, gated by FLOAT; clockgen_td reads a td_first_ratio of 0.02189, 0.02204 and 0.02193 against
-       a td_ratio of 0.02193, 0.02219 and 0.02195 (tt, slow_cold, fast_hot, outside CI), and fsa_peak
-       stays pending.
+     - Built, gated by FLOAT; clockgen_td reads a td_first_ratio of 0.02161, 0.02136 and 0.02196 against
+       a td_ratio of 0.02164, 0.02149 and 0.02198 (tt, slow_cold, fast_hot, from the injected edge,
+       outside CI), and fsa_peak stays pending.
    * - R21
      - One typical state is not a settled start elsewhere, and a stale include passes silently.
      - serious

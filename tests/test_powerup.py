@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -92,3 +94,10 @@ def test_deck_stops_for_the_cost_mark_and_resumes():
     assert float(stop.split(">")[1]) == pytest.approx(powerup.COST_FROM * powerup.PERIOD)
     assert lines.index("resume") > lines.index(stop)
     assert ".option " + powerup.SOLVER_OPTIONS in lines
+
+
+def test_deck_prints_two_cpu_marks():
+    text = powerup.deck({"vdd": 1.8, "vcore": 1.2}, Path("header.spice"), Path("cells.spice"),
+                        Path("waves.txt"))
+    marks = [line for line in text.splitlines() if line.startswith("rusage")]
+    assert marks == ["rusage totalcputime", "rusage all"]

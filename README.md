@@ -48,61 +48,51 @@ are listed in signoff/pending with their reason.
 | fsa_hand (%) | at most 20 | 2.10 | 1.84 | 4.10 | fsa_ac |
 | cmfb_pm (deg) | at least 60 | 74.8 | 77.0 | 73.1 | fsa_cmfb |
 | integrator_pm (deg) | at least 60 | 84.0 | 83.4 | 108.7 | integrator_ac |
-| vref_typ, vref_corners, chop_ripple, settle, fsa_peak, core_start, idd, bias_start | see the limits | stops in CAL | stops in CAL | stops in CAL | powerup |
+| vref_typ (mV) | 594 to 606 | 600.058 | | | powerup |
+| idd (uA) | at most 100 | 62.46 | | | powerup |
+| vref_corners (mV) | 585 to 615 | 600.058 | 599.961 | stops at 680.23 us | powerup |
+| chop_ripple (mVpp) | at most 1 | 0.006 | 26.159 | stops | powerup |
+| settle (cycles) | at most 120 | 21 | 145 | stops | powerup |
+| core_start (us) | at most 100 | 5.74 | 6.67 | stops | powerup |
+| bias_start (us) | at most 100 | 8.95 | 10.13 | stops | powerup |
+| calibrated word, CAL_ERR, READY cycle | | 01100, 0, 120 | 00111, 0, 120 | stops | powerup |
 | vref_sigma, tc_box, loop_ring | see the limits | not run | not run | not run | mismatch, tempco, supply_step |
 | noise (uVrms, stretch) | at most 10 | 10.86 | 627.9 (see below) | 10.38 | noise |
 
-The block rows come from the clean-clone CI run of commit c3bbf11. The noise figure is the .noise
-estimate of the noise bench with a noiseless bench amplifier in place of the chopped loop. Its
-operating point now starts from the settled core's node voltages; from VG alone it failed at tt and
-the transient fallback found the state with the mirrors off (0.15 uVrms in the CI run of commit
-1599756). At slow_cold it gives 627.9 uVrms from an operating point that converges, which has not
-been examined (design review R18).
+The power-up figures come from `signoff sim` runs of the powerup bench on the committed netlists
+with the settings of CI (gear, reltol 1e-3, KLU, 15 ns maximum step), whose transients CI repeats
+exactly; fsa_peak at the calibrated word is computed by CI. The block rows come from the clean-clone
+CI run of commit c3bbf11 (the blocks they judge have not changed since). The noise figure is the
+.noise estimate of the noise bench with a noiseless bench amplifier in place of the chopped loop. Its
+operating point starts from the settled core's node voltages. At slow_cold it gives 627.9 uVrms from
+an operating point that converges, which has not been examined (design review R18).
 
-The power-up bench runs in `signoff run` at the three corners, and with the installed ngspice none of
-its runs reaches cycle 150. At the setting it uses (gear, reltol 1e-3, KLU, 15 ns maximum step) the
-runs since the fixes in doc/failures.md go through the supply ramp and stop with 'timestep too small',
-mostly in CAL at a td crossing and sometimes at a clock edge. The CI runs of commits 1599756 and
-c3bbf11 both stopped at 480.2 us at tt, in the second decision cycle, at 450.2 us at slow_cold at a td
-crossing, and at 350.0 us at fast_hot at a clock edge in RUN0. An ngspice-45 copy built with
-per-iteration prints showed that each stop is one diverged Newton attempt that the retries then restart
-from (doc/failures.md). Up to the stop the runs read as planned.
-One run outside CI with the trapezoidal method and a 10 ns step (tt, installed ngspice, 2758 s)
-reached cycle 150 with VREF at 600.06 mV, 0.004 mVpp of ripple and settle at 20 cycles, but its first
-StrongARM decision was resolved inside one time step to the wrong state and the calibration railed
-(CAL_ERR = 1, word 11110, peak at 0.698 fchop, doc/failures.md).
-Over cycles 30 to 40 (RUN0, word 10000, tt) VREF is 600.05 mV with 0.010 mVpp of chop ripple and IDD is
-62.3 uA (schematic, runs outside CI at reltol 1e-3 and 1e-4, trap and gear).
+The power-up goes through its 150 cycles at tt and slow_cold with the installed ngspice. The runs
+used to stop at random with 'timestep too small', after one Newton solve diverged on the kit's PSP
+model, which has no voltage limiting, and the retries restarted from the diverged values. The clock
+path was the cause (doc/failures.md): minimum-length gates switching inside one solver step,
+floating stack nodes, and latches that regenerated late in a long step. With 2 um logic, stack
+capacitors, a slow StrongARM that decides after the falling edge on a sample held from td, and a
+delayed CA reset, the runs at tt and slow_cold go through. At fast_hot the run still stops at a td
+event in CAL (680.23 us), so the rows judged at every corner stand pending. At slow_cold the loop
+does not settle in RUN0: VREF sits near 1.0 V with V1 clipped until RUN, and settles only by cycle
+145, so settle and chop_ripple miss there (doc/failures.md).
 
-The same netlists went through all 150 cycles with that ngspice copy changed to restore the last
-accepted solution before each retry. Those runs are diagnostics, not sign-off, since the simulator is
-not the installed one (gear, reltol 1e-3, KLU, 50 ns step, 355 to 459 restores a run):
-
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| vref_mv, mean of cycles 130 to 150 | 594 to 606 (tt), 585 to 615 | 600.05 | 599.92 | 597.03 |
-| ripple_mvpp | at most 1 | 0.004 | 26.5 | 0.013 |
-| settle_cycles | at most 120 | 20 | 143 | 24 |
-| core_start_us | at most 100 | 5.74 | 6.67 | 4.86 |
-| bias_start_us | at most 100 | 8.95 | 10.14 | 7.96 |
-| idd_ua | at most 100 (tt) | 62.3 | 51.2 | 80.8 |
-| READY cycle, CAL_ERR | | 120, 0 | 120, 0 | 120, 0 |
-| calibrated word | | 01111 | 01000 | 01001 |
-| peak_ratio at that word | 0.9 to 1.1 | 0.935 | 1.110 | 0.999 |
-
-At slow_cold the loop did not settle in RUN0 and VREF sat near 1.0 V until RUN (doc/failures.md), so
-settle and ripple miss there. doc/powerup_tt.png plots the tt run: the over-current clamp holds VREF
-near 1.1 V while the Gm5 outputs reach their common mode, V1 clips while the coarse path brings VG up,
-VREF settles by cycle 20, V1 swings about 150 mV either way in CAL, the first pass searches down from
-16 to 13 and the second up to 17, and the word ends at 15.
+doc/powerup_tt.png plots that tt run: the over-current clamp holds VREF near 1.1 V while the Gm5
+outputs reach their common mode, V1 clips while the coarse path brings VG up, VREF settles by cycle
+20, V1 swings about 150 mV either way in CAL, the first SAR pass searches 16, 8, 12, 14, 13 and the
+second 16, 8, 12, 10, 11, and the rounded mean leaves the word at 12.
 
 The other benches printed these figures (schematic, `signoff sim`, outside CI):
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| td_ratio (td over the period) | 0.02193 (219.3 ns) | 0.02219 (221.9 ns) | 0.02195 (219.5 ns) | clockgen_td |
-| td_first_ratio (first enabled cycle) | 0.02189 | 0.02204 | 0.02193 | clockgen_td |
-| vos_mv (comparator offset, no mismatch) | -0.005 | -0.001 | -0.015 | comparator_os |
+| td_ratio (td from the injected edge over the period) | 0.02164 (216.4 ns) | 0.02149 (214.9 ns) | 0.02198 (219.8 ns) | clockgen_td |
+| td_first_ratio (first enabled cycle) | 0.02161 | 0.02136 | 0.02196 | clockgen_td |
+| injection_delay_ns (CK to the injected edge) | 24.8 | 31.4 | 23.9 | clockgen_td |
+| nonoverlap_ns (chopper phases) | 61.2 | 79.0 | 57.1 | clockgen_td |
+| cmpck_after_fall_ns (falling edge to CMPCK) | 12.2 | 15.9 | 11.3 | clockgen_td |
+| vos_mv (comparator offset, no mismatch) | below 0.001 | below 0.001 | below 0.001 | comparator_os |
 
 ## Using it
 
@@ -115,7 +105,7 @@ items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 |---|---|
 | `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage`; with the installed ngspice it stops in CAL (above) |
 | `make corners` | `signoff run` on both configurations in signoff/, then clockgen_td and comparator_os at the three corners through `signoff sim` |
-| `make robust` | the tt power-up at a 37 ns maximum step and at reltol 1e-4, and the short start-up deck ramp_start; outside CI, not yet run on these netlists |
+| `make robust` | the tt power-up at a 37 ns maximum step and at reltol 1e-4, the short start-up deck ramp_start, and clock_stress (clockgen, comparator and shifters for 20 periods) at the three corners; outside CI |
 | `make test` | the pytest tests of the measurement helpers, then `signoff run` on both configurations |
 | `python3 -m chopref.plot_powerup` | plots build/run/powerup.txt into doc/powerup_tt.png |
 
@@ -140,13 +130,12 @@ sharing the machine).
 
 The planted fault reran fsa_ac at the three corners in 92 s.
 
-The power-up deck prints its cost from ngspice's `rusage` once it reaches its end (this ngspice build
-reports elapsed time, which for one thread on a core of its own is its CPU time). Up to its stop the
-tt run spent 585.8 s of analysis time on 48 cycles in the CI run of commit 1599756, 12.2 s a cycle with
-the ramp and CAL included (663.3 s in the shared run of c3bbf11, 10.9 s a cycle outside CI), against 6 CPU-s a period and 20 CPU-minutes a run that the plan
-allows. With the trapezoidal method and a 50 ns step
-it took 5.6 CPU-s a cycle (245 s for 44 cycles), and the diagnostic 150-cycle runs above took 1027 to
-1064 s each. The short start-up deck ramp_start (30 us from the ramp, no logic) goes through at tt.
+The power-up deck prints its cost from ngspice's `rusage` (this ngspice build reports elapsed time,
+which for one thread on a core of its own is its CPU time). In the `signoff sim` runs of the committed
+netlists the tt run took 1794 s for 150 cycles, 10.4 s a cycle over cycles 100 to 150, slow_cold
+took 1733 s (11.3 s a cycle), and fast_hot 819 s to its stop at 680.23 us. The plan allows 6 CPU-s a
+period and 20 CPU-minutes a run, so the cost stays pending. The short decks ramp_start (30 us from
+the ramp, no logic) and clock_stress (clockgen, comparator and shifters for 20 periods) go through.
 
 ## Documents
 

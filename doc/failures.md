@@ -332,5 +332,10 @@ ss and 0 C) switched inside one step, with the output chopper's gate drive overs
 the third iteration.
 
 Fix. The StrongARM's output capacitors went from 100 to 300 fF, for a time constant of about 15 ns.
-The late phase edge at slow_cold has no fix yet.
+With them the 37 ns run passed every decision and stopped at a td event of cycle 77 (770.2 us), and
+on the final netlists (CA of 23.3 units) the `signoff sim` runs at the CI settings went through 150
+cycles at tt and at slow_cold, where the late phase edge did not stop it this time, and stopped at
+fast_hot at a td event of cycle 68 (680.23 us). The td path's 1 um gates switch inside one step
+there. They were 2 um until the td spread called for shorter ones (the entry above), so the td path
+needs a faster comparator output that still switches over several steps. Not fixed yet.
 
