@@ -37,8 +37,8 @@ typ: all
 # The typical power-up again at a second maximum step and at the block benches' tolerance, the
 # short start-up deck and the clock-path deck at every corner, each in its own folder; outside CI.
 robust: all
-	SIGNOFF_DIR=build/robust/step37 $(PYTHON) -m chopref.powerup --max-step 37e-9
-	SIGNOFF_DIR=build/robust/reltol4 $(PYTHON) -m chopref.powerup --options "reltol=1e-4 klu method=gear"
+	SIGNOFF_DIR=$(abspath build/robust/step37) $(PYTHON) -m chopref.powerup --max-step 37e-9
+	SIGNOFF_DIR=$(abspath build/robust/reltol4) $(PYTHON) -m chopref.powerup --options "reltol=1e-4 klu method=gear"
 	signoff sim $(CONFIG) ramp_start --corner tt
 	for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) clock_stress --corner $$corner || exit 1; done
 

@@ -14,8 +14,8 @@ WINDOW = (130, 150)
 # Reset is released in the middle of cycle 2, clear of the clock edges on both sides.
 RESET_RELEASE = 2.5 * PERIOD
 # Chopped whole-circuit transients: reltol 1e-3 with KLU, against the kit header's 1e-4 for the block
-# benches. The clock path was made robust at a 15 ns maximum step; at 37 ns a td event still stopped
-# the solver (doc/failures.md).
+# benches. The clock path was made robust at a 15 ns maximum step, and the tt run gives the same
+# figures at 37 ns (make robust).
 SOLVER_OPTIONS = "reltol=1e-3 klu method=gear"
 MAX_STEP = 15e-9
 # The cost a chop period is taken over cycles 100 to 150, well into RUN. This build's rusage reports

@@ -106,8 +106,9 @@ and the item stands in ``signoff/pending`` until it exists.
        it), and a 4-cycle deck from the ramp cost 88 s at reltol 1e-4 with Sparse and 31 s at 1e-3 with
        KLU. Over cycles 30 to 40 (RUN0, tt) reltol 1e-3 and 1e-4 gave 600.049 and 600.055 mV and
        ripples of 0.010 and 0.011 mV (trap), 600.053 and 600.055 mV (gear), within the 0.05 and 0.1 mV
-       asked, so 1e-3 with KLU is kept. With the 2 um logic the tt power-up costs 10.4 CPU-s a cycle
-       in RUN and 1794 s for 150 cycles (signoff sim, outside CI), so the 6 CPU-s and 20 CPU-minute
+       asked, so 1e-3 with KLU is kept, and the whole tt power-up at 1e-4 gave the same word and VREF
+       within 0.003 mV (make robust). With the 2 um logic the tt power-up costs 11.7 CPU-s a cycle in
+       RUN and 1804 s for 150 cycles (CI run of commit adb7563), so the 6 CPU-s and 20 CPU-minute
        budgets are missed (signoff/pending).
    * - R14
      - Random 'timestep too small' stops whose named device is not the cause.
@@ -120,10 +121,10 @@ and the item stands in ``signoff/pending`` until it exists.
        and shifters, 20 periods), counted failed solves at nearly every clock edge and td event and
        led to the clock-path fixes: 2 um logic, stack capacitors, the decision moved after the
        falling edge on a held sample, a slow StrongARM and a delayed CA reset (doc/failures.md). The
-       power-up at the chosen setting now goes through 150 cycles at tt and slow_cold (signoff sim)
-       and stops at fast_hot at a td event at 680.23 us. ``make robust`` has not been run on the
-       final netlists; on earlier ones reltol 1e-4 went through and a 37 ns step stopped at a td
-       event at 770.2 us.
+       power-up at the chosen setting now goes through 150 cycles at tt and slow_cold and stops at
+       fast_hot at a td event at 680.23 us (CI run of commit adb7563). ``make robust``
+       took the tt power-up through 150 cycles at a 37 ns step and at reltol 1e-4 with the same
+       word and VREF within 0.003 mV (README).
    * - R15
      - The settled-loop benches could not start from an .ic operating point.
      - serious

@@ -32,7 +32,7 @@ StrongARM decides on that sample after the falling edge, and the logic reads its
 next rising edge.
 
 The logic gates of the analog part have 2 um channels and edges of about 1 ns, and the StrongARM
-regenerates over a few ns. This keeps the transient solver's Newton iterations from diverging on the
+regenerates with a time constant of about 15 ns. This keeps the transient solver's Newton iterations from diverging on the
 kit's PSP model, which has no voltage limiting (doc/failures.md), and costs nothing at a 100 kHz
 clock.
 
@@ -55,16 +55,14 @@ are listed in signoff/pending with their reason.
 | settle (cycles) | at most 120 | 21 | 145 | stops | powerup |
 | core_start (us) | at most 100 | 5.74 | 6.67 | stops | powerup |
 | bias_start (us) | at most 100 | 8.95 | 10.13 | stops | powerup |
+| fsa_peak (f0 over fchop at the calibrated word) | 0.9 to 1.1 | 1.003 | 1.140 | stops | powerup |
 | calibrated word, CAL_ERR, READY cycle | | 01100, 0, 120 | 00111, 0, 120 | stops | powerup |
 | vref_sigma, tc_box, loop_ring | see the limits | not run | not run | not run | mismatch, tempco, supply_step |
 | noise (uVrms, stretch) | at most 10 | 10.86 | 627.9 (see below) | 10.38 | noise |
 
-The power-up figures come from `signoff sim` runs of the powerup bench on the committed netlists
-with the settings of CI (gear, reltol 1e-3, KLU, 15 ns maximum step), whose transients CI repeats
-exactly; fsa_peak at the calibrated word is computed by CI. The block rows come from the clean-clone
-CI run of commit c3bbf11 (the blocks they judge have not changed since). The noise figure is the
-.noise estimate of the noise bench with a noiseless bench amplifier in place of the chopped loop. Its
-operating point starts from the settled core's node voltages. At slow_cold it gives 627.9 uVrms from
+The power-up figures come from the clean-clone CI run of commit adb7563 (gear, reltol 1e-3, KLU,
+15 ns maximum step), and so do the block rows. The noise figure is the .noise estimate of the noise
+bench with a noiseless bench amplifier in place of the chopped loop. Its operating point starts from the settled core's node voltages. At slow_cold it gives 627.9 uVrms from
 an operating point that converges, which has not been examined (design review R18).
 
 The power-up goes through its 150 cycles at tt and slow_cold with the installed ngspice. The runs
@@ -76,12 +74,20 @@ capacitors, a slow StrongARM that decides after the falling edge on a sample hel
 delayed CA reset, the runs at tt and slow_cold go through. At fast_hot the run still stops at a td
 event in CAL (680.23 us), so the rows judged at every corner stand pending. At slow_cold the loop
 does not settle in RUN0: VREF sits near 1.0 V with V1 clipped until RUN, and settles only by cycle
-145, so settle and chop_ripple miss there (doc/failures.md).
+145, so settle and chop_ripple miss there (doc/failures.md). Its calibration lands on a word whose
+peak sits at 1.140 fchop, outside the 0.9 to 1.1 of fsa_peak, which has not been examined yet.
 
-doc/powerup_tt.png plots that tt run: the over-current clamp holds VREF near 1.1 V while the Gm5
-outputs reach their common mode, V1 clips while the coarse path brings VG up, VREF settles by cycle
+doc/powerup_tt.png plots the tt power-up from a `signoff sim` run of the same netlists and
+settings, whose figures match the CI run's: the over-current clamp holds VREF near 1.1 V while the
+Gm5 outputs reach their common mode, V1 clips while the coarse path brings VG up, VREF settles by cycle
 20, V1 swings about 150 mV either way in CAL, the first SAR pass searches 16, 8, 12, 14, 13 and the
 second 16, 8, 12, 10, 11, and the rounded mean leaves the word at 12.
+
+`make robust` ran the tt power-up of commit adb7563 again (outside CI). At a 37 ns maximum step it
+went through in 1256 s (7.6 s a cycle in RUN) with VREF at 600.058 mV, 0.006 mVpp of ripple, settle
+at 21 cycles, the same word 01100 and the same peak at 1.003 fchop. At reltol 1e-4 it went through in
+2898 s (18.6 s a cycle) with VREF at 600.055 mV, 0.006 mVpp of ripple, settle at 21 cycles and the
+same word and peak, so reltol 1e-3 moves the mean VREF by 0.003 mV.
 
 The other benches printed these figures (schematic, `signoff sim`, outside CI):
 
@@ -103,7 +109,7 @@ items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage`; with the installed ngspice it stops in CAL (above) |
+| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage` (about 30 minutes on one core) |
 | `make corners` | `signoff run` on both configurations in signoff/, then clockgen_td and comparator_os at the three corners through `signoff sim` |
 | `make robust` | the tt power-up at a 37 ns maximum step and at reltol 1e-4, the short start-up deck ramp_start, and clock_stress (clockgen, comparator and shifters for 20 periods) at the three corners; outside CI |
 | `make test` | the pytest tests of the measurement helpers, then `signoff run` on both configurations |
@@ -117,25 +123,28 @@ ngspice's d_cosim with Icarus.
 ## CPU time
 
 Each run uses one ngspice thread. The times below are the span of each run's folder in the
-clean-clone CI run of commit c3bbf11 (14.4 minutes in all on 8 cores, with two unrelated ngspice runs
-sharing the machine).
+clean-clone CI run of commit adb7563 (33 minutes in all on 8 cores, with two power-up runs of
+`make robust` sharing the machine).
 
 | Bench | tt (s) | slow_cold (s) | fast_hot (s) |
 |---|---|---|---|
-| fsa_ac | 31 | 106 | 26 |
-| fsa_cmfb | 33 | 170 | 25 |
-| integrator_ac | 2 | 6 | 4 |
-| noise | 1 | 1 | 1 |
-| powerup (to its stop) | 671 | 626 | 491 |
+| fsa_ac | 26 | 91 | 31 |
+| fsa_cmfb | 31 | 168 | 23 |
+| integrator_ac | 1 | 4 | 3 |
+| noise | 1 | 1 | 0 |
+| powerup | 1813 | 1822 | 831 (to its stop) |
 
-The planted fault reran fsa_ac at the three corners in 92 s.
+The planted fault reran fsa_ac at the three corners in 86 s.
 
 The power-up deck prints its cost from ngspice's `rusage` (this ngspice build reports elapsed time,
 which for one thread on a core of its own is its CPU time). In the `signoff sim` runs of the committed
 netlists the tt run took 1794 s for 150 cycles, 10.4 s a cycle over cycles 100 to 150, slow_cold
-took 1733 s (11.3 s a cycle), and fast_hot 819 s to its stop at 680.23 us. The plan allows 6 CPU-s a
-period and 20 CPU-minutes a run, so the cost stays pending. The short decks ramp_start (30 us from
-the ramp, no logic) and clock_stress (clockgen, comparator and shifters for 20 periods) go through.
+took 1733 s (11.3 s a cycle), and fast_hot 819 s to its stop at 680.23 us. In the CI run of commit
+adb7563 they printed 1804 s (11.7 s a cycle) at tt and 1799 s (11.6 s a cycle) at slow_cold. The
+plan allows 6 CPU-s a period and 20 CPU-minutes a run, so the cost stays pending. On the same
+netlists the short decks go through (`signoff sim`, outside CI): ramp_start (30 us from the ramp,
+no logic) at tt, and clock_stress (clockgen, comparator and shifters for 20 periods) at the three
+corners.
 
 ## Documents
 

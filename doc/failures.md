@@ -337,5 +337,6 @@ on the final netlists (CA of 23.3 units) the `signoff sim` runs at the CI settin
 cycles at tt and at slow_cold, where the late phase edge did not stop it this time, and stopped at
 fast_hot at a td event of cycle 68 (680.23 us). The td path's 1 um gates switch inside one step
 there. They were 2 um until the td spread called for shorter ones (the entry above), so the td path
-needs a faster comparator output that still switches over several steps. Not fixed yet.
+needs a faster comparator output that still switches over several steps. Not fixed yet. On the
+final netlists the tt run also went through at a 37 ns step (make robust).
 
