@@ -1,9 +1,4 @@
 * clockgen, comparator and shifters through 20 calibration periods, V1 near its zero crossing at td
-.include "$ROOT/build/netlist/bias.spice"
-.include "$ROOT/build/netlist/clockgen.spice"
-.include "$ROOT/build/netlist/comparator.spice"
-.include "$ROOT/build/netlist/ls_up.spice"
-.include "$ROOT/build/netlist/ls_down.spice"
 .option reltol=1e-3 klu method=gear
 
 * supplies, VDD ramping in 10 us

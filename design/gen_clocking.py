@@ -112,16 +112,16 @@ class Sheet:
     def stack(self, node):
         self.mim(f"C{node}", node, "VSS", "2u", "2u")
 
-    def nand2(self, name, a, b, y, note="logic minimum", short=False):
-        ln, lp = ("1u", "1u") if short else (LN, LP)
+    def nand2(self, name, a, b, y, note="logic minimum", length=None):
+        ln, lp = (length, length) if length else (LN, LP)
         self.p(f"{name}pa", y, a, "VDD", WP, lp, note)
         self.p(f"{name}pb", y, b, "VDD", WP, lp)
         self.n(f"{name}na", y, a, f"{name}_x", "1u", ln, "series pair at twice the width")
         self.n(f"{name}nb", f"{name}_x", b, "VSS", "1u", ln)
         self.stack(f"{name}_x")
 
-    def nand3(self, name, a, b, c, y, note="logic minimum", short=False):
-        ln, lp = ("1u", "1u") if short else (LN, LP)
+    def nand3(self, name, a, b, c, y, note="logic minimum", length=None):
+        ln, lp = (length, length) if length else (LN, LP)
         self.p(f"{name}pa", y, a, "VDD", WP, lp, note)
         self.p(f"{name}pb", y, b, "VDD", WP, lp)
         self.p(f"{name}pc", y, c, "VDD", WP, lp)
@@ -410,8 +410,8 @@ def clockgen():
     # TRK falls at td or at the falling edge and rises at the next rising edge. FIRE falls only
     # after CKI and EN, so CKB is already high when it does and SMP has no gap.
     sheet.inv("MFB", "FIRE", "FIREB", "on the td path", ln="1u", lp="1u")
-    sheet.nand2("MSM", "FIREB", "CKI", "SMP", short=True)
-    sheet.nand3("MTK", "SMP", "CMPENS", "FLOAT", "TRK", short=True)
+    sheet.nand2("MSM", "FIREB", "CKI", "SMP", length="1u")
+    sheet.nand3("MTK", "SMP", "CMPENS", "FLOAT", "TRK", length="1u")
 
     sheet.section("wire estimates")
     for net in ("CKB", "CKI", "P1", "P2", "P1D", "P2D", "S", "CA", "CB", "RD", "RO", "TC", "FIRE", "EN", "TRK"):
