@@ -299,10 +299,9 @@ separate causes showed up one after another:
 Fix. The logic gates use 2 um channels (edges of about 1 ns), every stack node has a 6 fF MIM
 capacitor, the CLK shifter's pull-downs are 64 times its loads and flip within the clock edge, the
 StrongARM runs from a 1 um by 20 um tail with 100 fF on each output so it regenerates over a few ns
-(300 fF since the entry below),
-its decision moved to just after the falling edge on a sample held from td, and the CA reset waits
-for FIRE through a 10 ns delay. The reduced deck then ran 20 periods at tt, ss and 0 C, ff and
-100 C, and both crossings of the supply at 1.62 and 1.98 V, with no failed solve in 9 of 10 runs
+(300 fF since the last entry below), its decision moved to just after the falling edge on a sample
+held from td, and the CA reset waits for FIRE through a 10 ns delay. With these and the 1 um td path
+of the next entry, the reduced deck ran 20 periods at tt, ss and 0 C, ff and 100 C, and both crossings of the supply at 1.62 and 1.98 V, with no failed solve in 9 of 10 runs
 (V1 crossing zero 70 ns before td and at td) and 7 in the tenth (ss, 0 C, 1.98 V), all recovered.
 
 ## The td path with 2 um gates moved td by 13 ns
