@@ -188,11 +188,20 @@ def hand_gain(devices, temp_c=27.0):
 
 # Benches
 
-def deck(header, netlist, word, state, corner, waves):
+def deck(header, netlist, word, state, corner, waves, bias="ideal"):
     if not 0 <= word <= 31:
         raise ValueError(f"word {word} is not a 5-bit value")
     if state not in ("run", "cal"):
         raise ValueError(f"unknown state {state!r}")
+    if bias == "ideal":
+        source = "iib vdd ib 1u\nrib vdd ib 100meg"
+    elif bias == "cell":
+        # The bias cell's other outputs go into diodes of the sizes that take them in the product.
+        source = """xbias vdd vss ib ibint ibclk bias
+xmint ibint ibint vss vss sg13_hv_nmos w=64u l=4u ng=4 m=1
+xmclk ibclk ibclk vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1"""
+    else:
+        raise ValueError(f"unknown bias {bias!r}")
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     vdd = corner["vdd"]
     tap = TAP_VOLTS.get(corner["name"], TAP_VOLTS["tt"])
@@ -219,9 +228,8 @@ rjn jn injn 1k"""
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* bias block output: 1 uA from a PMOS-like source
-iib vdd ib 1u
-rib vdd ib 100meg
+* FSA bias
+{source}
 
 {drive}
 {bits}
@@ -257,7 +265,7 @@ quit
 """
 
 
-def sweep(word, state, header, netlist, folder, corner=None):
+def sweep(word, state, header, netlist, folder, corner=None, bias="ideal"):
     """Run one .ac and return the frequency and the complex responses."""
     corner = corner or spice.corner()
     folder = Path(folder)
@@ -266,7 +274,7 @@ def sweep(word, state, header, netlist, folder, corner=None):
     waves = folder / f"{name}.txt"
     if waves.exists():
         waves.unlink()
-    spice.run(deck(header, netlist, word, state, corner, waves.name), folder, name, timeout=600)
+    spice.run(deck(header, netlist, word, state, corner, waves.name, bias), folder, name, timeout=600)
     table = measure.read_table(waves)
     result = {"freq": table["frequency"]}
     for key in ("vin", "vinj", "v1", "iout"):
@@ -275,8 +283,12 @@ def sweep(word, state, header, netlist, folder, corner=None):
 
 
 def peak_ratio(word, header, netlist, folder):
-    """Peak frequency of V1 over the chop frequency at a 5-bit word, RUN state."""
-    data = sweep(int(word), "run", header, netlist, folder)
+    """Peak frequency of V1 over the chop frequency at a 5-bit word, RUN state.
+
+    The core is biased from the bias cell, because its current sets gm4 and so f0, and it moves
+    from 0.82 uA at slow_cold to 1.36 uA at fast_hot.
+    """
+    data = sweep(int(word), "run", header, netlist, folder, bias="cell")
     f_peak, _ = find_peak(data["freq"], data["v1"] / data["vin"])
     return f_peak / FCHOP
 

@@ -112,22 +112,20 @@ class Sheet:
     def stack(self, node):
         self.mim(f"C{node}", node, "VSS", "2u", "2u")
 
-    def nand2(self, name, a, b, y, note="logic minimum", length=None):
-        ln, lp = (length, length) if length else (LN, LP)
-        self.p(f"{name}pa", y, a, "VDD", WP, lp, note)
-        self.p(f"{name}pb", y, b, "VDD", WP, lp)
-        self.n(f"{name}na", y, a, f"{name}_x", "1u", ln, "series pair at twice the width")
-        self.n(f"{name}nb", f"{name}_x", b, "VSS", "1u", ln)
+    def nand2(self, name, a, b, y, note="logic minimum"):
+        self.p(f"{name}pa", y, a, "VDD", WP, LP, note)
+        self.p(f"{name}pb", y, b, "VDD", WP, LP)
+        self.n(f"{name}na", y, a, f"{name}_x", "1u", LN, "series pair at twice the width")
+        self.n(f"{name}nb", f"{name}_x", b, "VSS", "1u", LN)
         self.stack(f"{name}_x")
 
-    def nand3(self, name, a, b, c, y, note="logic minimum", length=None):
-        ln, lp = (length, length) if length else (LN, LP)
-        self.p(f"{name}pa", y, a, "VDD", WP, lp, note)
-        self.p(f"{name}pb", y, b, "VDD", WP, lp)
-        self.p(f"{name}pc", y, c, "VDD", WP, lp)
-        self.n(f"{name}na", y, a, f"{name}_x", "1.5u", ln, "stack of three")
-        self.n(f"{name}nb", f"{name}_x", b, f"{name}_z", "1.5u", ln)
-        self.n(f"{name}nc", f"{name}_z", c, "VSS", "1.5u", ln)
+    def nand3(self, name, a, b, c, y, note="logic minimum"):
+        self.p(f"{name}pa", y, a, "VDD", WP, LP, note)
+        self.p(f"{name}pb", y, b, "VDD", WP, LP)
+        self.p(f"{name}pc", y, c, "VDD", WP, LP)
+        self.n(f"{name}na", y, a, f"{name}_x", "1.5u", LN, "stack of three")
+        self.n(f"{name}nb", f"{name}_x", b, f"{name}_z", "1.5u", LN)
+        self.n(f"{name}nc", f"{name}_z", c, "VSS", "1.5u", LN)
         self.stack(f"{name}_x")
         self.stack(f"{name}_z")
 
@@ -352,7 +350,7 @@ def clockgen():
     sheet.inv("MJN1", "JN", "JNB")
     sheet.inv("MJN2", "JNB", "INJN", "drives the injection capacitors", wn="1u", wp="2u")
 
-    # The sink discharges CA (23.3 units) through the low half and CB (one unit) from the rising
+    # The sink discharges CA (24.6 units) through the low half and CB (one unit) from the rising
     # edge on, so CB crosses the voltage left on CA at a fixed share of the period whatever the
     # current. The CA units cover the comparator gate on CB (about 7% of a unit), the delay to TRK
     # and the 25 ns of the square-wave driver, which leaves td at T/46 from the injected edge. NMOS
@@ -364,8 +362,8 @@ def clockgen():
     sheet.n("MB2", "TT", "IB", "VSS", "8u", "4u", "4 uA comparator tail while enabled", ng=2)
 
     sheet.section("period-ratio delay: capacitors", columns=4)
-    sheet.mim("CA[22:0]", "CA", "VDD", "11u", "11u", "23 units hold the low half")
-    sheet.mim("CA23", "CA", "VDD", "5.9u", "5.9u", "trims td from the injection edge to T/46")
+    sheet.mim("CA[23:0]", "CA", "VDD", "11u", "11u", "24 units hold the low half")
+    sheet.mim("CA24", "CA", "VDD", "8.8u", "8.8u", "trims td from the injection edge to T/46")
     sheet.mim("CB1", "CB", "VDD", "11u", "11u", "one unit ramps from the rising edge")
 
     sheet.section("period-ratio delay: switches", columns=4)
@@ -387,9 +385,11 @@ def clockgen():
     sheet.p("MLB", "RO", "RD", "VDD", "1u", "0.4u", "mirror load")
     sheet.n("MCE", "TC", "EN", "TT", "2u", "0.45u", "tail enable")
     sheet.p("MCR", "RO", "EN", "VDD", "0.5u", "0.4u", "holds RO high while disabled")
-    # The path from RO to TRK sets td, so it has 1 um channels: with 2 um gates it added 30 ns,
-    # which moved by 13 ns from tt to slow_cold.
-    sheet.inv("MCO", "RO", "FIRE", "small load on RO", ln="1u", lp="1u")
+    # The path from RO to TRK has four 2 um gates, as the square-wave driver has after CKI, so
+    # their shifts over the corners cancel in td taken from the injected edge. With 1 um gates
+    # here td moved by 4.9 ns over the corners, and the path switched inside one solver step at
+    # fast_hot (doc/failures.md).
+    sheet.inv("MCO", "RO", "FIRE", "small load on RO")
     # The reset of CA waits until FIRE has settled. Started by FIRE itself, it closed a loop
     # through the comparator that regenerated inside one solver step at ss and 1.98 V.
     sheet.inv("MDFa", "FIREB", "FIRED", "long channel, about 10 ns", wn="0.5u", wp="0.5u", ln="8u", lp="8u")
@@ -409,9 +409,9 @@ def clockgen():
     sheet.inv("MF5", "CMPCKB", "CMPCK", "drives the comparator clock", wn="1u", wp="2u")
     # TRK falls at td or at the falling edge and rises at the next rising edge. FIRE falls only
     # after CKI and EN, so CKB is already high when it does and SMP has no gap.
-    sheet.inv("MFB", "FIRE", "FIREB", "on the td path", ln="1u", lp="1u")
-    sheet.nand2("MSM", "FIREB", "CKI", "SMP", length="1u")
-    sheet.nand3("MTK", "SMP", "CMPENS", "FLOAT", "TRK", length="1u")
+    sheet.inv("MFB", "FIRE", "FIREB", "on the td path")
+    sheet.nand2("MSM", "FIREB", "CKI", "SMP")
+    sheet.nand3("MTK", "SMP", "CMPENS", "FLOAT", "TRK")
 
     sheet.section("wire estimates")
     for net in ("CKB", "CKI", "P1", "P2", "P1D", "P2D", "S", "CA", "CB", "RD", "RO", "TC", "FIRE", "EN", "TRK"):

@@ -230,16 +230,20 @@ def build():
     for node in ("D5A", "D5B", "CM5", "OUTP", "OUTN"):
         sheet.wire(f"CW{node}", node)
 
+    # A PMOS pair: with VR5 near 0.70 V at slow_cold an NMOS pair left its tail 40 mV, the catch
+    # never fired, and a clipped V1 pulled both outputs and the integrator inputs to 0.3 V.
     sheet.section("Gm5 output catch: sources 2 uA into an output that sits 140 mV or more below VR5")
     for side, node in (("A", "OUTP"), ("B", "OUTN")):
-        sheet.nmos(f"MNQT{side}", f"QT{side}", "IB", "VSS", "2u", "8u", note="0.25 uA tail")
-        sheet.nmos(f"MNQR{side}", f"QX{side}", "VR5", f"QT{side}", "1u", "1u", note="reference side")
-        sheet.nmos(f"MNQS{side}", "VDD", node, f"QT{side}", "16u", "1u", note="16:1 width, 140 mV offset")
-        sheet.pmos(f"MPQK{side}", f"QX{side}", "BP", "VDD", "6u", "8u", note="187 nA threshold, 75% of the tail")
+        sheet.pmos(f"MPQT{side}", f"QT{side}", "BP", "VDD", "8u", "8u", note="0.25 uA tail")
+        sheet.pmos(f"MPQR{side}", "VSS", "VR5", f"QT{side}", "16u", "1u", note="reference side, 16:1 width, 140 mV offset")
+        sheet.pmos(f"MPQS{side}", f"QY{side}", node, f"QT{side}", "1u", "1u", note="output side")
+        sheet.nmos(f"MNQK{side}", f"QY{side}", "IB", "VSS", "1.5u", "8u", note="187 nA threshold, 75% of the tail")
+        sheet.nmos(f"MNQD{side}", f"QY{side}", f"QY{side}", "VSS", "1u", "1u", note="excess only")
+        sheet.nmos(f"MNQM{side}", f"QX{side}", f"QY{side}", "VSS", "1u", "1u", note="copies the excess")
         sheet.pmos(f"MPQD{side}", f"QX{side}", f"QX{side}", "VDD", "1u", "1u", note="excess only")
         sheet.pmos(f"MPQ{side}", node, f"QX{side}", "VDD", "32u", "1u", note="32 times the excess")
-        sheet.wire(f"CWQT{side}", f"QT{side}")
-        sheet.wire(f"CWQX{side}", f"QX{side}")
+        for inner in ("QT", "QX", "QY"):
+            sheet.wire(f"CW{inner}{side}", f"{inner}{side}")
 
     sheet.section("Gm5 coarse path: dead zone on V1, push-pull into OUTP/OUTN")
     sheet.krummenacher("K", "V1P", "V1N", "KA", "KB", tail=("2u", "8u"), w_in="1u", l_in="4u",

@@ -145,3 +145,13 @@ def test_read_netlist_expands_includes(tmp_path):
     top = tmp_path / "cells.spice"
     top.write_text(f'* cells\n.include "{tmp_path / "fsa_core.spice"}"\n')
     assert fsa_ac.device_sizes(fsa_ac.read_netlist(top))["XMP1A"] == pytest.approx((240e-6, 10e-6))
+
+
+def test_deck_biases_from_the_cell_or_an_ideal_source():
+    corner = {"name": "tt", "vdd": 1.8}
+    ideal = fsa_ac.deck("h.spice", "n.spice", 16, "run", corner, "w.txt")
+    cell = fsa_ac.deck("h.spice", "n.spice", 16, "run", corner, "w.txt", bias="cell")
+    assert "iib vdd ib 1u" in ideal and "xbias" not in ideal
+    assert "xbias vdd vss ib ibint ibclk bias" in cell and "iib" not in cell
+    with pytest.raises(ValueError):
+        fsa_ac.deck("h.spice", "n.spice", 16, "run", corner, "w.txt", bias="none")

@@ -245,16 +245,20 @@ Fix. CMPCK is now a pulse of about 24 ns from the crossing (a weak inverter with
 FIRE into a NAND3 with FIRE and CMPEN), and the SR latch holds the decision from there. clockgen_td
 reads td = 219.3 ns (T/45.6) and the pulse ends 24.5 ns later (tt, outside CI).
 
-## At slow_cold the loop does not settle in RUN0
+## At slow_cold the loop did not settle in RUN0
 
-Cause. Not found yet. In the run at slow_cold with the instrumented ngspice (final netlists, gear,
-reltol 1e-3, KLU, 50 ns step), VREF stayed near 1.0 V with VG at 612 to 615 mV from cycle 38 through
-CAL, where the over-current clamp holds it, and the loop brought VREF to 600 mV only in RUN: VREF
-crossed 570 mV at cycle 115, rang at about 2 kHz, and was within 1.3 mVpp only after cycle 145, so
-settle read 143 cycles and chop_ripple 26.5 mVpp over cycles 130 to 150. The calibrated word was
-01000 with its peak at 1.110 fchop. The same run at tt and fast_hot settled by cycles 20 and 24.
+Cause. The Gm5 output catch compared each output with VR5 through an NMOS pair. VR5 follows VG and
+sits near 0.70 V at slow_cold, where the pair needed about 0.66 V of VGS, so its tail kept 40 mV and
+carried 0.10 instead of 0.25 uA. The catch never fired. With V1 clipped in RUN0 the clipped side of
+Gm5 sank more than the CMFB can source there (6.3 nA), so both Gm5 outputs and the integrator inputs
+fell to 0.05 and 0.55 V, the integrator's tail node sat at 20 mV, and VG moved 15 mV in 20 cycles.
+VREF stayed near 1.1 V through RUN0, and RUN settled only at cycle 145 (25-cycle runs from the
+supply ramp, schematic, outside CI, and the CI run of commit adb7563).
 
-Fix. None yet; the corners part of the work takes it up, and the rows stand pending.
+Fix. The catch compares through a PMOS pair (1u/1u on the output, 16u/1u on VR5, 0.25 uA tail),
+whose sources sit near 1.45 V at slow_cold, and mirrors the output side's excess over 187 nA into
+the output at 32 times. At slow_cold VREF then reached 618 mV by cycle 6, and the `signoff sim`
+power-up gave 602.7 mV, 0.009 mVpp of ripple and settle 10 cycles (schematic).
 
 ## A StrongARM decision resolved inside one time step took the wrong state
 
@@ -339,3 +343,26 @@ there. They were 2 um until the td spread called for shorter ones (the entry abo
 needs a faster comparator output that still switches over several steps. Not fixed yet. On the
 final netlists the tt run also went through at a 37 ns step (make robust).
 
+
+## The td path switched inside one solver step at fast_hot
+
+Cause. The 1 um gates from the ramp comparator to TRK switched in well under a nanosecond at ff and
+100 C, inside one step, and the fast_hot power-up stopped at a td event of cycle 68 (CI run of
+commit adb7563). They were 1 um because four 2 um gates added 30 ns to td and moved it by 13 ns over
+the corners when td was taken from the clock edge.
+
+Fix. The four gates are 2 um again, the same count and length as the square-wave driver after CKI,
+so their corner shifts cancel in td taken from the injected edge. CA went from 23.3 to 24.6 units,
+and clockgen_td reads td = 215.8, 218.3 and 217.7 ns (a spread of 2.5 ns, against 4.9 ns with the
+1 um path) at tt, slow_cold and fast_hot. The fast_hot power-up then went through 150 cycles.
+
+## The peak after calibration was judged at the wrong bias
+
+Cause. The powerup bench's .ac at the calibrated word biased fsa_core from an ideal 1 uA, while the
+bias cell gives it 0.82 uA at slow_cold and 1.36 uA at fast_hot, and gm4, so f0, follows that
+current. The calibration had found the right word in the whole circuit. At fast_hot both passes
+put the zero crossing at td between words 15 and 16, and fsa_core with the bias cell peaks at
+1.013 fchop at word 16, but the bench read 0.853. At slow_cold word 8 read 1.108 against 0.979.
+
+Fix. The .ac of the powerup bench instantiates the bias cell, with its other two outputs into
+diodes of the sizes that receive them. The fsa_ac block bench keeps its ideal 1 uA.
