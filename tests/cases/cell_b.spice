@@ -1,0 +1,3 @@
+.subckt cell_b in out vss
+c1 out vss 1p
+.ends

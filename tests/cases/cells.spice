@@ -1,0 +1,3 @@
+* The cells of a small bench
+.include "cell_a.spice"
+.include "cell_b.spice"
