@@ -116,7 +116,7 @@ def figures(table, vdd):
         "vref_mv": 1e3 * mean(vref, LATE),
         "drift_mv": 1e3 * (mean(vref, EARLY) - mean(vref, LATE)),
         "v2_dc_mv": 1e3 * mean(v2, LATE),
-        "vref_start_mv": 1e3 * mean(vref, (0, 1)),
+        "vref_start_mv": 1e3 * measure.window_mean(time, vref, time[0], settled.at_cycle(1)),
         "control_excursion_v": control_excursion(table, vdd),
     }
 
