@@ -11,7 +11,7 @@ CONFIGS := signoff/ullchopref.toml signoff/fsa_core.toml
 LEAF_CELLS := bgr_core startup bias chopper fsa_core integrator comparator clockgen ls_up ls_down
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim typ robust corners test clean
+.PHONY: all netlists cosim typ settled robust corners crossings test clean
 
 all: netlists cosim
 
@@ -34,6 +34,10 @@ build/cosim/chopref_cosim.vvp: rtl/chopref_ctrl.sv rtl/chopref_cosim.sv
 typ: all
 	$(PYTHON) -m chopref.powerup
 
+# The settled typical state that the mismatch bench starts from; commit benches/settled_tt.ic after it
+settled: all
+	$(PYTHON) -m chopref.settled
+
 # The typical power-up again at a second maximum step and at the block benches' tolerance, the
 # short start-up deck and the clock-path deck at every corner, each in its own folder; outside CI.
 robust: all
@@ -44,8 +48,19 @@ robust: all
 
 corners: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	for bench in clockgen_td comparator_os; do \
+	for bench in clockgen_td comparator_os headroom; do \
 	  for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	done
+
+# The block benches at the crossings of the supply, temperature and process ranges; outside CI.
+CROSSING_BENCHES := fsa_ac fsa_cmfb integrator_ac clockgen_td comparator_os ramp_start clock_stress
+CROSSING_CORNERS := slow_cold_high fast_hot_low fast_wcs slow_bcs
+
+crossings: all
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim signoff/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner || exit 1; \
+	  done; \
 	done
 
 test: all

@@ -22,7 +22,7 @@ EXCLUDED = [
     (r"XMNKS[AB]", "fsa_core", "coarse-path sink, held in triode while V1 is inside the dead zone"),
     (r"XMN?P?K[DOX][AB]", "fsa_core", "coarse-path mirror, off while V1 is inside the dead zone"),
     (r"XMPCL1[PN]", "fsa_core", "V1 clamp, off in normal operation"),
-    (r"XMPQ[KD][AB]", "fsa_core", "Gm5 coarse pull-up, idle with QXA at VDD while OUTP sits near VR5"),
+    (r"XMNQ[KDM][AB]|XMPQD?[AB]", "fsa_core", "Gm5 output catch, idle while both outputs sit above VR5 - 140 mV"),
     (r"XMNBK", "fsa_core", "bias kick, off once the bias runs"),
     (r"XMNBKS", "fsa_core", "kick release switch, on once the bias runs"),
 ]

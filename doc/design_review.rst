@@ -44,14 +44,22 @@ and the item stands in ``signoff/pending`` until it exists.
      - serious
      - Gates joined to TAPA for one cycle before floating, slow differential DC servo on V1 and V2, RUN0
        until cycle 40.
-     - mismatch bench figure v2_dc_mv (largest over the samples). The power-up case entering CAL with
-       a 20 mV tap error belongs to the corners-and-mismatch part and has not been run.
+     - mismatch bench figure v2_dc_mv. The tt power-up of commit 9ec3ae7 with a 20 mV source in
+       series with TAPA at the input chopper from cycle 39.9 to 82.1 (outside CI, schematic) calibrated
+       the same word 01100 as without it, with CAL_ERR low. VREF moved by 1.9 mV while VG was held and
+       reached 606.6 mV in cycle 84 as RUN took over; the run stopped at cycle 86, so its settling
+       was not followed.
    * - R5
      - slow_cold: Gm1 at an inversion coefficient of 36 leaves its tail 0.1 V.
      - serious
      - Gm1 near an inversion coefficient of 8 at about 14 uA a side, 0.28 V for the tail.
-     - An operating-point bench printing the least VDS - VDSAT over the FSA and core devices belongs to
-       the corners-and-mismatch part and is not built.
+     - The headroom bench (``make corners``, outside CI) prints the least VDS - VDSAT over the core
+       and FSA devices from two operating points, the core loop closed by a bench amplifier and the
+       FSA, bias and integrator at its taps and VG. On commit d357ab0 with the catch's exclusion
+       updated it reads 52.4, 25.3 and 52.3 mV at tt, slow_cold and fast_hot. At slow_cold the tails
+       of the Gm5 output common-mode pairs (MNTO5A/B, 25.3 mV) and the integrator's tail (MNT,
+       40.8 mV) stay saturated but miss the plan's 50 mV, because their pairs' gates sit at VR5, 0.70 V
+       there. Open (signoff/pending).
    * - R6
      - fast_hot: a td from rppd current into cmim runs 19 to 34% short, so the search lands at 1.12 to
        1.14 fchop. The window around the old 205 ns target was not symmetric.
@@ -65,9 +73,11 @@ and the item stands in ``signoff/pending`` until it exists.
      - serious
      - Start-up releases well above half the final current, RUN0 until cycle 40, and Gm5 has a coarse
        path that moves VG at 1 mV/us or faster while V1 clips.
-     - Row settle. The power-up case started at half core current belongs to the corners-and-mismatch
-       part and has not been run. The first whole-circuit runs showed that the coarse path at 5 mV/us
-       drove a limit cycle, so it now moves VG near 1 mV/us (doc/failures.md).
+     - Row settle. The tt power-up of commit 9ec3ae7 with the start-up's release resistor doubled, so
+       that it lets go at about half the final current (outside CI, schematic), settled at cycle 19
+       against 18 without the change, with VREF at 600.038 mV, word 01100 and CAL_ERR low. The
+       first whole-circuit runs showed that the coarse path at 5 mV/us drove a limit cycle, so it now
+       moves VG near 1 mV/us (doc/failures.md).
    * - R8
      - Every corner in RUN: Gm5 on V2 demodulates to -0.018 of the wanted gain, with the wrong sign.
      - serious
@@ -144,9 +154,11 @@ and the item stands in ``signoff/pending`` until it exists.
      - The noise bench finds no operating point at slow_cold.
      - moderate
      - Find the cause and mend it.
-     - The bench now starts its operating point from the settled core, which gives 10.86 uVrms at tt
-       (it had found the state with the mirrors off). At slow_cold the operating point converges and
-       gives 627.9 uVrms, which has not been examined; the rest belongs to the corners part.
+     - The bench amplifier used to rest at 0.95 V on VG, which at slow_cold is a solution with the
+       core mirrors off (627.9 uVrms). It now rests on its lower clamp, so that state is no solution,
+       and the bench prints the operating point it found. noise reads 10.87, 11.31 and 10.39 uVrms at
+       tt, slow_cold and fast_hot (`signoff sim`, schematic), mostly the 1/f noise of M2, M3 and M1,
+       so the stretch target is missed by the core's own mirrors.
    * - R19
      - A Q1 unit runs at 17 nA, so the first cut's resistors give 590.7 mV and a 91 ppm/C box at bcs.
      - serious
@@ -176,12 +188,12 @@ and the item stands in ``signoff/pending`` until it exists.
        comparator output of 0.25 uA into 18 fF the reviewer put it at 65 ns, moving by about 21 ns
        over the corners against the 20 ns of the window that the budget leaves.
      - serious
-     - The inverter on the ramp comparator's output and the two gates to TRK have 1 um channels. With
-       2 um gates there the delay was about 30 ns and td moved by 13.8 ns. td is measured from the
-       injected edge, which the 2 um square-wave driver puts 24 to 31 ns after CK, and CA went to
-       23.3 units.
-     - clockgen_td reads td from the injected edge to the TRK edge: 216.4, 214.9 and 219.8 ns at tt,
-       slow_cold and fast_hot (outside CI, make corners prints it).
+     - td is measured from the injected edge, which the 2 um square-wave driver puts 24 to 32 ns
+       after CK. The path from the ramp comparator to TRK has the same four 2 um gates, so their
+       shifts over the corners cancel, and CA is 24.6 units. A path of 1 um gates, tried first, moved
+       td by 4.9 ns over the corners and switched inside one solver step at fast_hot.
+     - clockgen_td reads td from the injected edge to the TRK edge: 215.8, 218.3 and 217.7 ns at tt,
+       slow_cold and fast_hot (`signoff sim`, outside CI, make corners prints it).
    * - R24
      - CMPEN rises just after the rising edge that starts a deciding cycle, while CKB can still be
        high for 1 to 2 ns, so CMPCK gives a runt evaluation and TRK a short hold at the chop edge.
@@ -190,6 +202,8 @@ and the item stands in ``signoff/pending`` until it exists.
        CMPCK and TRK. FIRE, which the reviewer took to stay high, clears at every falling edge, and it
        falls only after CKB has risen, so TRK has no gap there.
      - clockgen_td prints cmpck_after_fall_ns, the delay from the falling edge to CMPCK (12.2, 15.9
-       and 11.3 ns at tt, slow_cold and fast_hot, outside CI). The power-up's CMPCK and TRK
-       waveforms at the deciding cycles have not yet been read for runts.
+       and 11.3 ns at tt, slow_cold and fast_hot, outside CI). In the `signoff sim` power-ups at
+       slow_cold and fast_hot of commit 9ec3ae7, CMPCK gave one pulse of 4.96 to 4.98 us and TRK one
+       hold of 9.78 us for each of the ten decisions, with no runt, and neither passed half the
+       supply outside CAL.
 
