@@ -82,8 +82,10 @@ def simulate(text, folder, name, waves, cycles, temp):
 
 def cycle_means(time, value, first, last):
     """Mean over each whole clock cycle from first up to last, which removes the chop ripple."""
-    return np.array([measure.window_mean(time, value, cycle * PERIOD, (cycle + 1) * PERIOD)
-                     for cycle in range(first, last)])
+    # The transient's last point can fall a rounding error short of the last cycle's end.
+    end = time[-1] if abs(time[-1] - last * PERIOD) < 1e-6 * PERIOD else last * PERIOD
+    bounds = [cycle * PERIOD for cycle in range(first, last)] + [end]
+    return np.array([measure.window_mean(time, value, start, stop) for start, stop in zip(bounds, bounds[1:])])
 
 
 def settled_cycle(means, first, target, tolerance=SETTLE_V):

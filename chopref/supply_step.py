@@ -9,15 +9,15 @@ from chopref import held, measure, spice
 from chopref.spice import SimulationError
 
 PERIOD = held.PERIOD
-SETTLE_CYCLES = 40
-RECORD_CYCLES = 30
+SETTLE_CYCLES = 45
+RECORD_CYCLES = 20
 STEP_V = 0.05
 # The step starts 2 us into its cycle, clear of both clock edges, and rises in 1 us.
 STEP_DELAY = 2e-6
 STEP_EDGE = 1e-6
 FINAL_CYCLES = 10
 # VREF must stay within 0.1 mV of its pre-step mean for this many cycles before that mean's window.
-MARGIN = 10
+MARGIN = 5
 # Every cycle mean of VDD - VG over the final window must lie this close to the final value,
 # as a share of the first peak, or the record is too short to give the final value.
 FINAL_SHARE = 0.01

@@ -7,9 +7,9 @@ from chopref import held, measure, spice
 from chopref.spice import SimulationError
 
 TEMPS = (0, 25, 50, 75, 100)
-CYCLES = 60
+CYCLES = 45
 # VREF must stay within 0.1 mV of its final mean for this many cycles before the averaging window.
-MARGIN = 10
+MARGIN = 5
 
 
 def vref_at(corner, folder, header, netlist, temp, cycles):

@@ -81,3 +81,9 @@ def test_smoothing_keeps_a_constant_and_removes_the_ripple():
     smooth_time, smooth = supply_step.smoothed(time, value, 2 * held.PERIOD, 8 * held.PERIOD)
     assert smooth_time[0] == pytest.approx(2 * held.PERIOD, abs=1e-7)
     assert smooth == pytest.approx(np.full(smooth.size, 0.3), abs=1e-5)
+
+
+def test_cycle_means_accept_a_record_a_rounding_error_short():
+    time = np.linspace(5e-11, 60 * held.PERIOD * (1 - 1e-15), 6001)
+    means = held.cycle_means(time, np.full(time.size, 0.6), 1, 60)
+    assert means.size == 59 and means == pytest.approx(0.6)
