@@ -9,8 +9,8 @@ from chopref import held, measure, spice
 from chopref.spice import SimulationError
 
 PERIOD = held.PERIOD
-SETTLE_CYCLES = 45
-RECORD_CYCLES = 20
+SETTLE_CYCLES = 50
+RECORD_CYCLES = 30
 STEP_V = 0.05
 # The step starts 2 us into its cycle, clear of both clock edges, and rises in 1 us.
 STEP_DELAY = 2e-6
