@@ -47,7 +47,8 @@ def deck(corner, header, netlist, waves, cycles, probes, title, temp=None, suppl
 
 def prepare(corner):
     """Run folder, model header and cell netlist, with the compiled logic beside the decks."""
-    folder = corner["dir"]
+    # ngspice runs inside the folder, so the waveform paths in the deck must not be relative
+    folder = corner["dir"].resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = spice.bench_files(corner, folder)
     if not powerup.VVP.is_file():
