@@ -9,7 +9,7 @@ from chopref import held, measure, spice
 from chopref.spice import SimulationError
 
 PERIOD = held.PERIOD
-SETTLE_CYCLES = 50
+SETTLE_CYCLES = 65
 RECORD_CYCLES = 30
 STEP_V = 0.05
 # The step starts 2 us into its cycle, clear of both clock edges, and rises in 1 us.

@@ -7,7 +7,7 @@ from chopref import held, measure, spice
 from chopref.spice import SimulationError
 
 TEMPS = (0, 25, 50, 75, 100)
-CYCLES = 45
+CYCLES = 65
 # VREF must stay within 0.1 mV of its final mean for this many cycles before the averaging window.
 MARGIN = 5
 
