@@ -62,11 +62,14 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(text, folder, name, waves, cycles, temp):
-    """Run one deck and return its table and costs; fails on a short record or a wrong temperature."""
+def simulate(text, folder, name, waves, cycles, temp, own_cpu=True):
+    """Run one deck and return its table and costs; fails on a short record or a wrong temperature.
+
+    With runs side by side the children's CPU time is not one run's, so own_cpu=False leaves it out.
+    """
     before = child_cpu_seconds()
     log = spice.run(text, folder, name, timeout=SECONDS_PER_CYCLE * cycles)
-    cpu = child_cpu_seconds() - before
+    cpu = child_cpu_seconds() - before if own_cpu else None
 
     temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+.0-9eE]+)", log)}
     if temps != {float(temp)}:

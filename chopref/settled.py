@@ -47,14 +47,26 @@ def checksum(netlist, design=DESIGN):
     """sha256 over the contents of the included cell netlists and the design files, keyed by file name.
 
     Contents, not paths, go in, so the state generated from the build tree matches the copy that
-    signoff names in its own netlist file.
+    signoff names in its own netlist file and the netlists of another checkout.
     """
     digest = hashlib.sha256()
     for path in sorted(netlist_files(netlist) + [Path(item) for item in design], key=lambda item: Path(item).name):
         if not path.is_file():
             raise StaleInclude(f"{path} is missing")
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+        digest.update(path.name.encode() + b"\0" + circuit_text(path) + b"\0")
     return digest.hexdigest()
+
+
+def circuit_text(path):
+    """A file's bytes, less the comment and blank lines of a SPICE netlist.
+
+    xschem writes the schematic's absolute path into a comment, which differs from checkout to checkout.
+    """
+    data = Path(path).read_bytes()
+    if Path(path).suffix != ".spice":
+        return data
+    lines = [line for line in data.splitlines() if line.strip() and not line.lstrip().startswith(b"*")]
+    return b"\n".join(lines)
 
 
 def recorded_checksum(include):

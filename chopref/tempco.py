@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from chopref import held, measure, spice
 from chopref.spice import SimulationError
@@ -16,7 +17,7 @@ def vref_at(corner, folder, header, netlist, temp, cycles):
     waves = folder / f"tempco_{temp}c.txt"
     text = held.deck(corner, header, netlist, waves, cycles, ["v(vref)"],
                      f"box temperature coefficient at {temp} C", temp=temp)
-    table, cost = held.simulate(text, folder, f"tempco_{temp}c", waves, cycles, temp)
+    table, cost = held.simulate(text, folder, f"tempco_{temp}c", waves, cycles, temp, own_cpu=False)
     means = held.cycle_means(table["time"], table["v(vref)"], 1, cycles)
     vref = means[-held.AVERAGE_CYCLES:].mean()
     return vref, held.settled_cycle(means, 1, vref), cost
@@ -31,12 +32,16 @@ def main(argv=None):
     folder, header, netlist = held.prepare(corner)
     window_start = args.cycles - held.AVERAGE_CYCLES
 
-    vrefs, unsettled, elapsed, cpu = [], [], 0.0, 0.0
-    for temp in TEMPS:
-        vref, settled, cost = vref_at(corner, folder, header, netlist, temp, args.cycles)
+    # The five temperatures are independent runs of one thread each, so they run side by side.
+    before = held.child_cpu_seconds()
+    with ThreadPoolExecutor(max_workers=len(TEMPS)) as pool:
+        runs = list(pool.map(lambda temp: vref_at(corner, folder, header, netlist, temp, args.cycles), TEMPS))
+    cpu = held.child_cpu_seconds() - before
+
+    vrefs, unsettled, elapsed = [], [], 0.0
+    for temp, (vref, settled, cost) in zip(TEMPS, runs):
         vrefs.append(vref)
         elapsed += cost["elapsed_s"]
-        cpu += cost["cpu_s"]
         print(f"vref_{temp}c_mv = {1e3 * vref:.6g}")
         print(f"settled_{temp}c_cycle = {settled}")
         print(f"elapsed_{temp}c_s = {cost['elapsed_s']:.6g}")

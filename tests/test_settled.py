@@ -66,3 +66,11 @@ def test_group_header_keeps_mismatch_on_one_group(tmp_path):
         f".lib {models}/cornerDIO.lib dio_tt",
     ]
     assert ".option seed=3" in lines
+
+
+def test_netlist_comments_leave_the_checksum_alone(tmp_path):
+    for name in ("cells.spice", "cell_a.spice", "cell_b.spice"):
+        shutil.copy(CASES / name, tmp_path / name)
+    text = (CASES / "cell_a.spice").read_text()
+    (tmp_path / "cell_a.spice").write_text("** sch_path: /elsewhere/design/cell_a.sch\n" + text + "\n")
+    settled.check(CASES / "settled_match.ic", tmp_path / "cells.spice", DESIGN)
