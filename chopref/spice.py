@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -53,7 +54,10 @@ def write_spiceinit(folder):
     # whole-circuit transients; 7 is ngspice's own default for analog circuits.
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set xtrtol=7"]
     lines += [f"osdi {osdi / name}" for name in OSDI]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # Written aside and renamed, so that a run starting beside another never reads half a file.
+    with tempfile.NamedTemporaryFile("w", dir=folder, prefix=".spiceinit.", delete=False) as file:
+        file.write("\n".join(lines) + "\n")
+    os.replace(file.name, Path(folder) / ".spiceinit")
 
 
 STALL_SECONDS = 300

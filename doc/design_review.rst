@@ -24,8 +24,11 @@ and the item stands in ``signoff/pending`` until it exists.
      - serious
      - Q1 64 and Q2 512 separate npn13G2 units, mirrors of about 3000 um2 at 0.3 V overdrive, core rppd
        at w = 6 um. Budget 2.16 mV, now 2.02 mV with the split of R16.
-     - Row vref_sigma (mismatch bench, 30 seeds). The one-group-at-a-time mismatch run outside CI
-       belongs to the corners-and-mismatch part and has not been run.
+     - Row vref_sigma (mismatch bench, 30 seeds in CI). ``python3 -m chopref.mismatch --group
+       hbt|mos|res|cap`` keeps the kit's mismatch sections of one device family only. One sample of
+       each (seed 1, tt, outside CI, schematic) gave 600.745 mV with the HBTs alone, 599.501 mV with
+       the MOS alone and 600.194 mV with the resistors alone, against 600.062 mV without mismatch.
+       A 30-sample sigma of each group, to set beside the budget, has not been run.
    * - R2
      - Every corner: 0.25 pF a node at gm4 = 0.15 uS resonates at 48 kHz at the smallest word, so the SAR
        rails.
@@ -131,15 +134,18 @@ and the item stands in ``signoff/pending`` until it exists.
        and shifters, 20 periods), counted failed solves at nearly every clock edge and td event and
        led to the clock-path fixes: 2 um logic, stack capacitors, the decision moved after the
        falling edge on a held sample, a slow StrongARM and a delayed CA reset (doc/failures.md). The
-       power-up at the chosen setting now goes through 150 cycles at tt and slow_cold and stops at
-       fast_hot at a td event at 680.23 us (CI run of commit adb7563). ``make robust``
+       power-up at the chosen setting went through 150 cycles at tt and slow_cold and stopped at
+       fast_hot at a td event at 680.23 us (CI run of commit adb7563). With the td path back at 2 um
+       gates it goes through at all three corners (`signoff sim` runs of commit 9ec3ae7). ``make robust``
        took the tt power-up through 150 cycles at a 37 ns step and at reltol 1e-4 with the same
        word and VREF within 0.003 mV (README).
    * - R15
      - The settled-loop benches could not start from an .ic operating point.
      - serious
      - Mismatch from a generated settled state; tempco and supply_step from the discharged circuit.
-     - Belongs to the corners-and-mismatch part; not built, and the three rows are pending.
+     - Built. The mismatch bench starts from the settled state (R21); tempco and supply_step start
+       from the discharged circuit with the word held and run 65 cycles, because VREF settles only by
+       cycle 41 at 100 C.
    * - R16
      - 64:512 diodes spent instances where they matter least.
      - moderate
@@ -177,7 +183,11 @@ and the item stands in ``signoff/pending`` until it exists.
      - One typical state is not a settled start elsewhere, and a stale include passes silently.
      - serious
      - Settled include only for the tt mismatch bench, with a netlist checksum.
-     - Belongs to the mismatch part; not built.
+     - Built: ``make settled`` writes the include from a 60-cycle tt power-up with the word held and
+       a sha256 of the cell netlists, the top and the logic in its first line; the mismatch bench
+       fails when the include is missing or its checksum differs, and tests cover both. With uic
+       the device-internal nodes started at zero and two of three samples stopped, so the bench
+       solves its operating point with every stored node held instead (doc/failures.md).
    * - R22
      - Collapsing the Krummenacher chains would move every gm by 8%.
      - moderate

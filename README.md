@@ -44,61 +44,103 @@ are listed in signoff/pending with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
+| vref_typ (mV) | 594 to 606 | 600.04 | | | powerup |
+| vref_corners (mV) | 585 to 615 | 600.04 | 602.70 | 597.11 | powerup |
+| chop_ripple (mVpp) | at most 1 | 0.012 | 0.009 | 0.011 | powerup |
+| settle (cycles) | at most 120 | 18 | 10 | 35 | powerup |
+| fsa_peak (f0 over fchop at the calibrated word) | 0.9 to 1.1 | 0.995 | 0.979 | 1.013 | powerup |
+| calibrated word, CAL_ERR, READY cycle | | 01100, 0, 120 | 01000, 0, 120 | 10000, 0, 120 | powerup |
+| core_start (us) | at most 100 | 5.74 | 6.67 | 4.86 | powerup |
+| bias_start (us) | at most 100 | 8.96 | 10.13 | 7.96 | powerup |
+| idd (uA) | at most 100 | 62.50 | 52.56 | 81.05 | powerup |
+| vref_sigma (mV) | at most 3.0 | 0.30 over 2 samples (CI runs 30) | | | mismatch |
+| tc_box (ppm/C) | at most 80 | 6.49 | 16.07 | about 17 (four of five temperatures) | tempco |
+| loop_ring (%) | at most 20 | 0.002 | 0.007 | 0.023 | supply_step |
 | fsa_gain (dB) | at least 40 | 46.47 | 46.45 | 45.93 | fsa_ac |
 | fsa_hand (%) | at most 20 | 2.10 | 1.84 | 4.10 | fsa_ac |
 | cmfb_pm (deg) | at least 60 | 74.8 | 77.0 | 73.1 | fsa_cmfb |
 | integrator_pm (deg) | at least 60 | 84.0 | 83.4 | 108.7 | integrator_ac |
-| vref_typ (mV) | 594 to 606 | 600.058 | | | powerup |
-| idd (uA) | at most 100 | 62.46 | | | powerup |
-| vref_corners (mV) | 585 to 615 | 600.058 | 599.961 | stops at 680.23 us | powerup |
-| chop_ripple (mVpp) | at most 1 | 0.006 | 26.159 | stops | powerup |
-| settle (cycles) | at most 120 | 21 | 145 | stops | powerup |
-| core_start (us) | at most 100 | 5.74 | 6.67 | stops | powerup |
-| bias_start (us) | at most 100 | 8.95 | 10.13 | stops | powerup |
-| fsa_peak (f0 over fchop at the calibrated word) | 0.9 to 1.1 | 1.003 | 1.140 | stops | powerup |
-| calibrated word, CAL_ERR, READY cycle | | 01100, 0, 120 | 00111, 0, 120 | stops | powerup |
-| vref_sigma, tc_box, loop_ring | see the limits | not run | not run | not run | mismatch, tempco, supply_step |
-| noise (uVrms, stretch) | at most 10 | 10.86 | 627.9 (see below) | 10.38 | noise |
+| noise (uVrms, stretch) | at most 10 | 10.87 | 11.31 | 10.39 | noise |
 
-The power-up figures come from the clean-clone CI run of commit adb7563 (gear, reltol 1e-3, KLU,
-15 ns maximum step), and so do the block rows. The noise figure is the .noise estimate of the noise
-bench with a noiseless bench amplifier in place of the chopped loop. Its operating point starts from the settled core's node voltages. At slow_cold it gives 627.9 uVrms from
-an operating point that converges, which has not been examined (design review R18).
+The powerup, tempco, supply_step and mismatch figures come from `signoff sim` runs of the netlists
+of commit 9ec3ae7, which later commits leave unchanged, at the CI settings (gear, reltol 1e-3, KLU,
+15 ns maximum step). fsa_gain and fsa_hand come from `signoff sim` runs of the same netlists at
+the three corners, and cmfb_pm and integrator_pm from the CI run of commit adb7563, before the Gm5
+output catch changed. The noise figures come from `signoff sim` runs of the present bench. The noise figure is the .noise estimate of the noise bench with a noiseless bench amplifier in
+place of the chopped loop. It misses its stretch target because of the 1/f noise of the core mirrors
+M2, M3 and M1, which the chopper does not reach.
 
-The power-up goes through its 150 cycles at tt and slow_cold with the installed ngspice. The runs
-used to stop at random with 'timestep too small', after one Newton solve diverged on the kit's PSP
-model, which has no voltage limiting, and the retries restarted from the diverged values. The clock
-path was the cause (doc/failures.md): minimum-length gates switching inside one solver step,
-floating stack nodes, and latches that regenerated late in a long step. With 2 um logic, stack
-capacitors, a slow StrongARM that decides after the falling edge on a sample held from td, and a
-delayed CA reset, the runs at tt and slow_cold go through. At fast_hot the run still stops at a td
-event in CAL (680.23 us), so the rows judged at every corner stand pending. At slow_cold the loop
-does not settle in RUN0: VREF sits near 1.0 V with V1 clipped until RUN, and settles only by cycle
-145, so settle and chop_ripple miss there (doc/failures.md). Its calibration lands on a word whose
-peak sits at 1.140 fchop, outside the 0.9 to 1.1 of fsa_peak, which has not been examined yet.
+doc/powerup_tt.png, doc/powerup_slow_cold.png and doc/powerup_fast_hot.png plot the three power-ups.
+At tt the over-current clamp holds VREF near 1.0 V while the Gm5 outputs reach their common mode, V1
+clips while the coarse path brings VG up, and VREF settles by cycle 18. In CAL V1 swings about
+150 mV either way, the first SAR pass searches 16, 8, 12, 14, 13 and the second 16, 8, 12, 10, 11,
+and the rounded mean leaves the word at 12. At slow_cold VREF settles by cycle 10 and the word is 8.
+At fast_hot the start is slow: VREF stays near 925 mV through cycle 10 with V1 clipped, and settles
+by cycle 35 (signoff/pending, coarse_slew). Both passes there put the zero crossing at td between
+words 15 and 16, and the rounded mean is 16. In every deciding cycle at slow_cold and fast_hot the
+comparator clock gave one pulse and TRK one hold, with no runt.
 
-doc/powerup_tt.png plots the tt power-up from a `signoff sim` run of the same netlists and
-settings, whose figures match the CI run's: the over-current clamp holds VREF near 1.1 V while the
-Gm5 outputs reach their common mode, V1 clips while the coarse path brings VG up, VREF settles by cycle
-20, V1 swings about 150 mV either way in CAL, the first SAR pass searches 16, 8, 12, 14, 13 and the
-second 16, 8, 12, 10, 11, and the rounded mean leaves the word at 12.
+fsa_peak is taken from an .ac of fsa_core at the calibrated word with the bias cell in place,
+because the bias current sets gm4 and so f0, and it runs from 0.82 uA at slow_cold to 1.36 uA at
+fast_hot. The fsa_ac block bench biases the core from an ideal 1 uA, so its f0_ratio figures differ
+from the power-up's at the same word (doc/failures.md).
 
-`make robust` ran the tt power-up of commit adb7563 again (outside CI). At a 37 ns maximum step it
-went through in 1256 s (7.6 s a cycle in RUN) with VREF at 600.058 mV, 0.006 mVpp of ripple, settle
-at 21 cycles, the same word 01100 and the same peak at 1.003 fchop. At reltol 1e-4 it went through in
-2898 s (18.6 s a cycle) with VREF at 600.055 mV, 0.006 mVpp of ripple, settle at 21 cycles and the
-same word and peak, so reltol 1e-3 moves the mean VREF by 0.003 mV.
+The mismatch bench starts each sample from the settled typical state that `make settled` writes
+(benches/settled_tt.ic, generated, with the checksum of the netlists it came from). It holds word
+10000 and averages VREF over periods 30 to 40. Two samples (seeds 1 and 2) gave 600.005 and
+599.576 mV with drifts of 0.003 mV between periods 20 to 30 and 30 to 40, and the DC of V2 sat at
+-22.3 and -29.8 mV against -0.95 mV without mismatch (design review R4), mostly from MOS mismatch.
+The row's 30 samples run in CI.
 
-The other benches printed these figures (schematic, `signoff sim`, outside CI):
+tempco runs the whole circuit from the discharged state with word 10000 held at 0, 25, 50, 75 and
+100 C for 65 cycles each and averages VREF over the last 10. At tt VREF read 599.86, 600.02, 600.02,
+599.84 and 599.63 mV and at slow_cold 602.69, 603.12, 603.40, 603.52 and 603.66 mV at the five
+temperatures. At fast_hot a first run read 598.13, 598.12, 597.94 and 597.10 mV at 0, 25, 50 and
+100 C before its 75 C run failed to load its models (doc/failures.md). VREF settled by cycle 40 at tt and 100 C and by cycle 49 at slow_cold and
+100 C, one cycle inside the bench's own check, which fails a run that moves by more than 0.1 mV
+after cycle 50 (signoff/pending, coarse_slew). supply_step settles the loop
+for 65 cycles with the word held, steps the supply by 50 mV (down at 1.8 V, toward 1.8 V at 1.62 and
+1.98 V) and reads the overshoot of VDD - VG past its final value. VDD - VG returns without crossing
+its final value at every corner, so ring_pct stays below 0.03%. The step itself moves VREF
+far: VDD - VG takes most of the step, because the integrator holds VG against VSS, so a 50 mV step
+at tt took VREF to about 436 mV before the loop brought it back within 0.1 mV in about 12 cycles.
+No row judges that excursion, and it is the first thing a supply-referenced integrator would
+improve.
+
+The design review's runs of this part were made outside CI on the schematic and are in
+doc/design_review.rst: the power-up entering CAL with a 20 mV tap error calibrated the same word
+(R4), the start-up releasing at half current settled by cycle 19 (R7), and the headroom bench finds
+two tails at slow_cold below the plan's 50 mV margin (R5, signoff/pending).
+
+The other benches printed these figures (schematic, `signoff sim`, outside CI, `make corners`):
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| td_ratio (td from the injected edge over the period) | 0.02164 (216.4 ns) | 0.02149 (214.9 ns) | 0.02198 (219.8 ns) | clockgen_td |
-| td_first_ratio (first enabled cycle) | 0.02161 | 0.02136 | 0.02196 | clockgen_td |
-| injection_delay_ns (CK to the injected edge) | 24.8 | 31.4 | 23.9 | clockgen_td |
-| nonoverlap_ns (chopper phases) | 61.2 | 79.0 | 57.1 | clockgen_td |
+| td_ratio (td from the injected edge over the period) | 0.02158 (215.8 ns) | 0.02183 (218.3 ns) | 0.02177 (217.7 ns) | clockgen_td |
+| injection_delay_ns (CK to the injected edge) | 25.3 | 32.0 | 24.3 | clockgen_td |
+| nonoverlap_ns (chopper phases) | 61.2 | 79.0 | 57.0 | clockgen_td |
 | cmpck_after_fall_ns (falling edge to CMPCK) | 12.2 | 15.9 | 11.3 | clockgen_td |
 | vos_mv (comparator offset, no mismatch) | below 0.001 | below 0.001 | below 0.001 | comparator_os |
+| headroom_mv (least VDS - VDSAT, core and FSA) | 52.4 | 25.3 | 52.3 | headroom |
+| integrator_headroom_mv | 269.9 | 40.8 | 286.4 | headroom |
+
+`make crossings` ran the block benches at four crossings of the ranges that the specification
+allows (signoff/crossings.toml): ss at 0 C and 1.98 V, ff at 100 C and 1.62 V, ff with wcs passives
+at 100 C and 1.98 V, and ss with bcs passives at 0 C and 1.62 V. Every bench ran. fsa_gain stayed
+between 45.83 and 46.43 dB, cmfb_pm between 73.4 and 76.9 degrees, integrator_pm between 83.4 and
+107.9 degrees, td between 213.9 and 220.1 ns, and the comparator offset below 0.006 mV. ramp_start
+(30 us from the supply ramp) and clock_stress (20 periods of the clock path) went through at all
+four. Two figures leave the plan's margins there: the V1 common mode of fsa_cmfb reads 0.454 V at ss,
+0 C and 1.98 V and V2's reads 0.427 V with ff and wcs passives, against the 0.42 V that the plan
+keeps for the PMOS Krummenacher inputs, while their loops keep 73 degrees or more. With the bias
+cell in place fsa_core tunes from 1.21 to 0.56 fchop with ff and wcs passives and from 1.61 to 0.81
+fchop with ss and bcs passives, so fchop stays inside the tuning range at both.
+
+`make robust` ran the tt power-up of commit adb7563 again (outside CI), before the Gm5 catch and td
+path changes, and has not been repeated on the present netlists. At a 37 ns maximum step it went
+through in 1256 s (7.6 s a cycle in RUN) with VREF at 600.058 mV and the same word 01100, and at
+reltol 1e-4 in 2898 s with VREF at 600.055 mV and the same word, so reltol 1e-3 moved the mean VREF
+by 0.003 mV.
 
 ## Using it
 
@@ -110,10 +152,13 @@ items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 | Command | What it does |
 |---|---|
 | `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage` (about 30 minutes on one core) |
-| `make corners` | `signoff run` on both configurations in signoff/, then clockgen_td and comparator_os at the three corners through `signoff sim` |
-| `make robust` | the tt power-up at a 37 ns maximum step and at reltol 1e-4, the short start-up deck ramp_start, and clock_stress (clockgen, comparator and shifters for 20 periods) at the three corners; outside CI |
-| `make test` | the pytest tests of the measurement helpers, then `signoff run` on both configurations |
-| `python3 -m chopref.plot_powerup` | plots build/run/powerup.txt into doc/powerup_tt.png |
+| `make test` | the pytest tests, then `signoff run` on both configurations (the CI job) |
+| `make corners` | `signoff run` on both configurations, then clockgen_td, comparator_os and headroom at the three corners through `signoff sim` |
+| `make settled` | the 60-cycle typical power-up with the word held that writes benches/settled_tt.ic, the start of the mismatch bench; run it and commit the include after any change to a cell, the top or the logic |
+| `make robust` | the tt power-up at a 37 ns maximum step and at reltol 1e-4, ramp_start, and clock_stress at the three corners; outside CI |
+| `make crossings` | the block benches at four crossings of the supply, temperature and process ranges (signoff/crossings.toml); outside CI |
+| `python3 -m chopref.plot_powerup WAVES --out PNG --vcore V` | plots a power-up record such as doc/powerup_tt.png |
+| `python3 -m chopref.mismatch --group hbt` | the mismatch bench with the mismatch of one device family only (hbt, mos, res or cap), for the budget table |
 
 Netlists are written from the xschem schematics under design/ by make and are not committed. Three
 schematics (bias and integrator, the clocking cells, fsa_core) are typed out by the generators in
@@ -122,29 +167,27 @@ ngspice's d_cosim with Icarus.
 
 ## CPU time
 
-Each run uses one ngspice thread. The times below are the span of each run's folder in the
-clean-clone CI run of commit adb7563 (33 minutes in all on 8 cores, with two power-up runs of
-`make robust` sharing the machine).
+Each run uses one ngspice thread. This ngspice build's `rusage` reports elapsed time, which is the
+CPU time of a run only on a core of its own, so the command benches also read their children's CPU
+time from the operating system where they can. The `signoff sim` runs behind the Results shared the
+machine with up to 20 other runs, so their elapsed times overstate the cost.
 
-| Bench | tt (s) | slow_cold (s) | fast_hot (s) |
-|---|---|---|---|
-| fsa_ac | 26 | 91 | 31 |
-| fsa_cmfb | 31 | 168 | 23 |
-| integrator_ac | 1 | 4 | 3 |
-| noise | 1 | 1 | 0 |
-| powerup | 1813 | 1822 | 831 (to its stop) |
+| Bench | Measured | Run |
+|---|---|---|
+| powerup | 11.7 s a cycle over cycles 100 to 150 at tt, 13.8 at slow_cold and 11.6 at fast_hot (elapsed, shared machine) | `signoff sim`, commit 9ec3ae7 |
+| mismatch | 464 and 471 CPU-s for the 40 periods of a sample (11.7 s a period) | `signoff sim --samples 2`, commit edf19dd |
+| supply_step | 1153, 1140 and 1136 CPU-s for 95 cycles at tt, slow_cold and fast_hot | `signoff sim`, commit edf19dd |
+| tempco | 3594 and 3535 CPU-s for five runs of 65 cycles side by side at tt and slow_cold | `signoff sim`, commit edf19dd with the side-by-side runs |
 
-The planted fault reran fsa_ac at the three corners in 86 s.
-
-The power-up deck prints its cost from ngspice's `rusage` (this ngspice build reports elapsed time,
-which for one thread on a core of its own is its CPU time). In the `signoff sim` runs of the committed
-netlists the tt run took 1794 s for 150 cycles, 10.4 s a cycle over cycles 100 to 150, slow_cold
-took 1733 s (11.3 s a cycle), and fast_hot 819 s to its stop at 680.23 us. In the CI run of commit
-adb7563 they printed 1804 s (11.7 s a cycle) at tt and 1799 s (11.6 s a cycle) at slow_cold. The
-plan allows 6 CPU-s a period and 20 CPU-minutes a run, so the cost stays pending. On the same
-netlists the short decks go through (`signoff sim`, outside CI): ramp_start (30 us from the ramp,
-no logic) at tt, and clock_stress (clockgen, comparator and shifters for 20 periods) at the three
-corners.
+The plan allows 6 CPU-s a period and 20 CPU-minutes for a 150-cycle power-up. Both are missed, and
+signoff/pending records three attempts: a 37 ns maximum step (7.6 s a cycle at tt, the run of
+commit adb7563), a 40 ns step with the word held (8.7 s a cycle over 30 cycles from the supply ramp
+at tt, 0 failed Newton solves), and a 100 ns step, which stopped in the supply ramp at 4.36 us when
+the core came alive at VDD = 0.78 V. At 40 ns a RUN cycle at tt takes 427 steps: 220 in the 200 ns
+after the two clock edges, where the phases, switch drivers and shifters switch, and 207 at the
+maximum step. Each step costs about 3.5 Newton iterations of 4.8 ms, 81% of it in device load (about
+670 PSP devices and 256 HBT instances), so 6 s a period needs fewer than about 360 steps a period,
+which the clock edges alone nearly use up.
 
 ## Documents
 

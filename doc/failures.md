@@ -366,3 +366,35 @@ put the zero crossing at td between words 15 and 16, and fsa_core with the bias 
 
 Fix. The .ac of the powerup bench instantiates the bias cell, with its other two outputs into
 diodes of the sizes that receive them. The fsa_ac block bench keeps its ideal 1 uA.
+
+## The mismatch bench could not start with uic from the settled state
+
+Cause. The settled include holds the netlist nodes only, so with uic every device-internal node
+started at zero, and the first step dragged the level shifters, the logic and the core off the
+stored state. Of three samples at tt, two stopped at the first time point and the third ran its 40
+periods with VREF at 1283 mV.
+
+Fix. The bench keeps the .ic include and drops uic, so ngspice solves the operating point with
+every stored node held and only the internal nodes free, and the transient starts from there. The
+bench fails when ngspice falls back to a transient operating point or when a level-shifted control
+moves by more than half its rail. Without mismatch it reproduced the stored 600.062 mV with a drift
+of 0.0002 mV.
+
+## Held-word runs settle more slowly when hot
+
+Cause. The tempco and supply_step benches start from the discharged circuit with the word held.
+Their first runs at 45 cycles failed their own settling check at 75 and 100 C, where VREF settled
+only by cycle 35 and 41, because the coarse path slews VG far slower than planned when hot
+(signoff/pending, coarse_slew).
+
+Fix. Both benches run 65 cycles before their averaging window or supply step, and still fail
+when VREF moves by more than 0.1 mV within 5 cycles of the window.
+
+## Side-by-side tempco runs lost their models
+
+Cause. tempco runs its five temperatures side by side in one folder, and every run rewrote the
+folder's .spiceinit as it started. A run that read the file while another was writing it loaded no
+OSDI models, and ngspice stopped on the unknown PSP model (one temperature at each corner).
+
+Fix. The .spiceinit is written to a temporary file and renamed into place, so a starting run always
+reads a whole file.
