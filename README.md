@@ -53,8 +53,8 @@ are listed in signoff/pending with their reason.
 | core_start (us) | at most 100 | 5.74 | 6.67 | 4.86 | powerup |
 | bias_start (us) | at most 100 | 8.96 | 10.13 | 7.96 | powerup |
 | idd (uA) | at most 100 | 62.50 | 52.56 | 81.05 | powerup |
-| vref_sigma (mV) | at most 3.0 | 0.30 over 2 samples (CI runs 30) | | | mismatch |
-| tc_box (ppm/C) | at most 80 | 6.49 | 16.07 | about 17 (four of five temperatures) | tempco |
+| vref_sigma (mV) | at most 3.0 | 2.00 | | | mismatch |
+| tc_box (ppm/C) | at most 80 | 6.49 | 16.07 | 17.17 | tempco |
 | loop_ring (%) | at most 20 | 0.002 | 0.007 | 0.023 | supply_step |
 | fsa_gain (dB) | at least 40 | 46.47 | 46.45 | 45.93 | fsa_ac |
 | fsa_hand (%) | at most 20 | 2.10 | 1.84 | 4.10 | fsa_ac |
@@ -62,13 +62,12 @@ are listed in signoff/pending with their reason.
 | integrator_pm (deg) | at least 60 | 84.0 | 83.4 | 108.7 | integrator_ac |
 | noise (uVrms, stretch) | at most 10 | 10.87 | 11.31 | 10.39 | noise |
 
-The powerup, tempco, supply_step and mismatch figures come from `signoff sim` runs of the netlists
-of commit 9ec3ae7, which later commits leave unchanged, at the CI settings (gear, reltol 1e-3, KLU,
-15 ns maximum step). fsa_gain and fsa_hand come from `signoff sim` runs of the same netlists at
-the three corners, and cmfb_pm and integrator_pm from the CI run of commit adb7563, before the Gm5
-output catch changed. The noise figures come from `signoff sim` runs of the present bench. The noise figure is the .noise estimate of the noise bench with a noiseless bench amplifier in
-place of the chopped loop. It misses its stretch target because of the 1/f noise of the core mirrors
-M2, M3 and M1, which the chopper does not reach.
+Every figure in the table comes from the clean-clone CI run of commit d9764d4 at the CI settings of
+the whole-circuit benches (gear, reltol 1e-3, KLU, 15 ns maximum step), and the `signoff sim` runs
+of the same netlists made beforehand gave the same values where they ran. The noise figure is the .noise estimate
+of the noise bench with a noiseless bench amplifier in place of the chopped loop. It misses its
+stretch target because of the 1/f noise of the core mirrors M2, M3 and M1, which the chopper does not
+reach.
 
 doc/powerup_tt.png, doc/powerup_slow_cold.png and doc/powerup_fast_hot.png plot the three power-ups.
 At tt the over-current clamp holds VREF near 1.0 V while the Gm5 outputs reach their common mode, V1
@@ -87,25 +86,25 @@ from the power-up's at the same word (doc/failures.md).
 
 The mismatch bench starts each sample from the settled typical state that `make settled` writes
 (benches/settled_tt.ic, generated, with the checksum of the netlists it came from). It holds word
-10000 and averages VREF over periods 30 to 40. Two samples (seeds 1 and 2) gave 600.005 and
-599.576 mV with drifts of 0.003 mV between periods 20 to 30 and 30 to 40, and the DC of V2 sat at
--22.3 and -29.8 mV against -0.95 mV without mismatch (design review R4), mostly from MOS mismatch.
-The row's 30 samples run in CI.
+10000 and averages VREF over periods 30 to 40. In the CI run the 30 samples gave 2.00 mV about a
+mean of 600.18 mV (VREF from 595.73 to 603.28 mV), with every drift between periods 20 to 30 and 30 to
+40 below 0.03 mV, which shows that 40 periods suffice. The DC of V2 ranged from -60.1 to +33.7 mV,
+against -0.95 mV without mismatch (design review R4), and a run with the MOS mismatch alone gave
+-14.3 mV, so it comes mostly from the MOS.
 
 tempco runs the whole circuit from the discharged state with word 10000 held at 0, 25, 50, 75 and
 100 C for 65 cycles each and averages VREF over the last 10. At tt VREF read 599.86, 600.02, 600.02,
 599.84 and 599.63 mV and at slow_cold 602.69, 603.12, 603.40, 603.52 and 603.66 mV at the five
-temperatures. At fast_hot a first run read 598.13, 598.12, 597.94 and 597.10 mV at 0, 25, 50 and
-100 C before its 75 C run failed to load its models (doc/failures.md). VREF settled by cycle 40 at tt and 100 C and by cycle 49 at slow_cold and
-100 C, one cycle inside the bench's own check, which fails a run that moves by more than 0.1 mV
-after cycle 50 (signoff/pending, coarse_slew). supply_step settles the loop
-for 65 cycles with the word held, steps the supply by 50 mV (down at 1.8 V, toward 1.8 V at 1.62 and
-1.98 V) and reads the overshoot of VDD - VG past its final value. VDD - VG returns without crossing
-its final value at every corner, so ring_pct stays below 0.03%. The step itself moves VREF
-far: VDD - VG takes most of the step, because the integrator holds VG against VSS, so a 50 mV step
-at tt took VREF to about 436 mV before the loop brought it back within 0.1 mV in about 12 cycles.
-No row judges that excursion, and it is the first thing a supply-referenced integrator would
-improve.
+temperatures, and at fast_hot 598.12, 598.12, 597.93, 597.56 and 597.10 mV. VREF settled by cycle 40
+at tt and 100 C and by cycle 49 at slow_cold and 100 C, one cycle inside the bench's own check,
+which fails a run that moves by more than 0.1 mV after cycle 50 (signoff/pending, coarse_slew).
+supply_step settles the loop for 65 cycles with the word held, steps the supply by 50 mV (down at
+1.8 V, toward 1.8 V at 1.62 and 1.98 V) and reads the overshoot of VDD - VG past its final value.
+VDD - VG returns without crossing its final value at every corner, so ring_pct stays below 0.03%.
+The step itself moves VREF far: VDD - VG takes most of the step, because the integrator holds VG
+against VSS, so a 50 mV step at tt took VREF to about 436 mV before the loop brought it back within
+0.1 mV in about 12 cycles. No row judges that excursion, and it is the first thing a supply-
+referenced integrator would improve.
 
 The design review's runs of this part were made outside CI on the schematic and are in
 doc/design_review.rst: the power-up entering CAL with a 20 mV tap error calibrated the same word
@@ -169,20 +168,21 @@ ngspice's d_cosim with Icarus.
 
 Each run uses one ngspice thread. This ngspice build's `rusage` reports elapsed time, which is the
 CPU time of a run only on a core of its own, so the command benches also read their children's CPU
-time from the operating system where they can. The `signoff sim` runs behind the Results shared the
-machine with up to 20 other runs, so their elapsed times overstate the cost.
+time from the operating system where they can. The clean-clone CI run of commit d9764d4 took
+84 minutes on 8 cores (574 CPU-minutes), with up to 20 simulations at once.
 
-| Bench | Measured | Run |
+| Bench | Runs | Cost in the CI run |
 |---|---|---|
-| powerup | 11.7 s a cycle over cycles 100 to 150 at tt, 13.8 at slow_cold and 11.6 at fast_hot (elapsed, shared machine) | `signoff sim`, commit 9ec3ae7 |
-| mismatch | 464 and 471 CPU-s for the 40 periods of a sample (11.7 s a period) | `signoff sim --samples 2`, commit edf19dd |
-| supply_step | 1153, 1140 and 1136 CPU-s for 95 cycles at tt, slow_cold and fast_hot | `signoff sim`, commit edf19dd |
-| tempco | 3594 and 3535 CPU-s for five runs of 65 cycles side by side at tt and slow_cold | `signoff sim`, commit edf19dd with the side-by-side runs |
+| powerup | 3 | 1866, 1842 and 1866 s elapsed at tt, slow_cold and fast_hot (10.7 s a cycle over cycles 100 to 150) |
+| mismatch | 30 | 411 to 495 CPU-s a sample for 40 periods, 13631 CPU-s in all |
+| tempco | 3 x 5 | 4032, 3977 and 4056 CPU-s for the five temperatures of tt, slow_cold and fast_hot, run side by side |
+| supply_step | 3 | 1111, 1094 and 1071 CPU-s for 95 cycles at tt, slow_cold and fast_hot |
+| fsa_ac, fsa_cmfb, integrator_ac, noise | 3 each | 41, 216 and 41 s (fsa_ac), 66, 485 and 59 s (fsa_cmfb), 4 s or less (integrator_ac, noise) at tt, slow_cold and fast_hot, elapsed on the loaded machine |
 
 The plan allows 6 CPU-s a period and 20 CPU-minutes for a 150-cycle power-up. Both are missed, and
 signoff/pending records three attempts: a 37 ns maximum step (7.6 s a cycle at tt, the run of
 commit adb7563), a 40 ns step with the word held (8.7 s a cycle over 30 cycles from the supply ramp
-at tt, 0 failed Newton solves), and a 100 ns step, which stopped in the supply ramp at 4.36 us when
+at tt, no failed Newton solve), and a 100 ns step, which stopped in the supply ramp at 4.36 us when
 the core came alive at VDD = 0.78 V. At 40 ns a RUN cycle at tt takes 427 steps: 220 in the 200 ns
 after the two clock edges, where the phases, switch drivers and shifters switch, and 207 at the
 maximum step. Each step costs about 3.5 Newton iterations of 4.8 ms, 81% of it in device load (about
