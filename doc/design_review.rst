@@ -58,8 +58,8 @@ and the item stands in ``signoff/pending`` until it exists.
      - Gm1 near an inversion coefficient of 8 at about 14 uA a side, 0.28 V for the tail.
      - The headroom bench (``make corners``, outside CI) prints the least VDS - VDSAT over the core
        and FSA devices from two operating points, the core loop closed by a bench amplifier and the
-       FSA, bias and integrator at its taps and VG. On commit d357ab0 with the catch's exclusion
-       updated it reads 52.4, 25.3 and 52.3 mV at tt, slow_cold and fast_hot. At slow_cold the tails
+       FSA, bias and integrator at its taps and VG. On commit edf19dd, whose exclusions follow the
+       PMOS catch, it reads 52.4, 25.3 and 52.3 mV at tt, slow_cold and fast_hot. At slow_cold the tails
        of the Gm5 output common-mode pairs (MNTO5A/B, 25.3 mV) and the integrator's tail (MNT,
        40.8 mV) stay saturated but miss the plan's 50 mV, because their pairs' gates sit at VR5, 0.70 V
        there. Open (signoff/pending).

@@ -354,7 +354,8 @@ the corners when td was taken from the clock edge.
 Fix. The four gates are 2 um again, the same count and length as the square-wave driver after CKI,
 so their corner shifts cancel in td taken from the injected edge. CA went from 23.3 to 24.6 units,
 and clockgen_td reads td = 215.8, 218.3 and 217.7 ns (a spread of 2.5 ns, against 4.9 ns with the
-1 um path) at tt, slow_cold and fast_hot. The fast_hot power-up then went through 150 cycles.
+1 um path) at tt, slow_cold and fast_hot (`signoff sim`, schematic). The fast_hot power-up then went
+through 150 cycles (`signoff sim` and the CI run of commit d9764d4).
 
 ## The peak after calibration was judged at the wrong bias
 
@@ -362,7 +363,8 @@ Cause. The powerup bench's .ac at the calibrated word biased fsa_core from an id
 bias cell gives it 0.82 uA at slow_cold and 1.36 uA at fast_hot, and gm4, so f0, follows that
 current. The calibration had found the right word in the whole circuit. At fast_hot both passes
 put the zero crossing at td between words 15 and 16, and fsa_core with the bias cell peaks at
-1.013 fchop at word 16, but the bench read 0.853. At slow_cold word 8 read 1.108 against 0.979.
+1.013 fchop at word 16, but the bench read 0.853. At slow_cold word 8 read 1.108 against 0.979
+(.ac runs of the powerup bench's own function on the `signoff sim` netlists, schematic).
 
 Fix. The .ac of the powerup bench instantiates the bias cell, with its other two outputs into
 diodes of the sizes that receive them. The fsa_ac block bench keeps its ideal 1 uA.
@@ -398,3 +400,13 @@ OSDI models, and ngspice stopped on the unknown PSP model (one temperature at ea
 
 Fix. The .spiceinit is written to a temporary file and renamed into place, so a starting run always
 reads a whole file.
+
+## The settled include would have gone stale in any other checkout
+
+Cause. The checksum of the settled include covered the netlists' bytes, and xschem writes the
+schematic's absolute path into a comment at the top of each netlist, so a clone at another path
+computed another checksum and the mismatch bench would have failed every sample as stale in CI.
+
+Fix. The checksum leaves out the comment and blank lines of the SPICE files, and a test checks that
+such a comment leaves it alone. A fresh clone under another path then passed the check, and so did
+the 30 samples of the CI run of commit d9764d4.
