@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/ullchopref.toml
 CONFIGS := signoff/ullchopref.toml signoff/fsa_core.toml
 
-LEAF_CELLS := bgr_core startup bias chopper fsa_core integrator comparator clockgen ls_up ls_down
+LEAF_CELLS := bgr_core startup bias chopper chopper_out fsa_core integrator comparator clockgen ls_up ls_down
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists cosim typ settled robust corners crossings test clean

@@ -38,7 +38,7 @@ cgaten gaten 0 4p
 vgm5 gm5_src 0 0.7
 rgm5p gm5_src gm5p 1meg
 rgm5n gm5_src gm5n 1meg
-xout gm5p gm5n intp intn oap oapb obn obnb oan oanb obp obpb vdd vss chopper
+xout gm5p gm5n intp intn oap oapb obn obnb oan oanb obp obpb vdd vss chopper_out
 rintp intp gm5_src 10meg
 rintn intn gm5_src 10meg
 cintp intp 0 1p

@@ -25,12 +25,12 @@ vw1 w1 0 0
 vw0 w0 0 0
 
 * demodulator switches into the integrator, whose inputs are a differential virtual ground
-* with a high common-mode impedance
+* with a high common-mode impedance: CM holds INP and Ci holds INN, 20 pF each to AC ground
 rlp outp dint 1.5k
 rln outn dint 1.5k
-cint dint 0 1p
+cint dint 0 40p
 rint dint cmint 100meg
-vint cmint 0 0.7
+vint cmint 0 0.9
 
 xdut inp inn outp outn v1p v1n w4 w3 w2 w1 w0 injp injn ib vdd vss fsa_core
 

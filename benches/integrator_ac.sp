@@ -7,8 +7,9 @@ vss vss 0 0
 ibias vdd ib 1u
 rbias vdd ib 100meg
 
-* Gm5 outputs: current sources of 30 Meg at the 0.7 V common mode, demodulator and wire capacitance
-vcm cm 0 0.7
+* Gm5 outputs: current sources of 30 Meg at their common mode VR5, which tracks VG, with the
+* demodulator and wire capacitance
+vcm cm 0 0.9
 rgmp inp cm 30meg
 rgmn inn cm 30meg
 cgmp inp 0 0.5p
@@ -35,10 +36,13 @@ gservon inn 0 tfilt 0 100n
 xdut inp inn vg ib vdd vss integrator
 xcore vdd vss vg tapa tapb vref isense bgr_core
 xstart vdd vss vg isense startup
-.nodeset v(vg)=0.8
+.nodeset v(vg)=0.9
 
 .control
 set num_threads=1
+op
+let vg_first = v(vg)
+alter vcm dc = vg_first
 op
 let vg_v = v(vg)
 let tap_error_uv = 1e6*(v(tapa) - v(tapb))

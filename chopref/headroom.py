@@ -1,5 +1,6 @@
 """Operating-point headroom: the least VDS - VDSAT over the core and FSA devices at one corner."""
 
+import math
 import re
 import sys
 
@@ -14,6 +15,16 @@ MARGIN_MV = 50.0
 COUNTED = ("bgr_core", "fsa_core")
 REPORTED = ("integrator",)
 
+# Integrator output pair: the first sources current into VG, the second sinks it
+INTEGRATOR_OUTPUT = ("XMPO", "XMNO")
+# Start-up devices on VG: the over-current clamp and the pull-down
+STARTUP_CLAMP = "XMC"
+STARTUP_PULLDOWN = "XMS1"
+# Shifts of the integrator's input common mode about VR5, in mV
+CM_SHIFTS_MV = (-50, 0, 50)
+# At DC the output pair carries one current, so a larger gap means the names are not the pair.
+OUTPUT_MATCH = 0.01
+
 # Devices meant to run in triode or without current, with the reason printed beside each
 EXCLUDED = [
     (r"XMPG\dR\dS\d+|XMPSAR\d|XMPS6R\d|XMPKR\d", "fsa_core", "Krummenacher degeneration, triode by design"),
@@ -22,7 +33,8 @@ EXCLUDED = [
     (r"XMNKS[AB]", "fsa_core", "coarse-path sink, held in triode while V1 is inside the dead zone"),
     (r"XMN?P?K[DOX][AB]", "fsa_core", "coarse-path mirror, off while V1 is inside the dead zone"),
     (r"XMPCL1[PN]", "fsa_core", "V1 clamp, off in normal operation"),
-    (r"XMNQ[KDM][AB]|XMPQD?[AB]", "fsa_core", "Gm5 output catch, idle while both outputs sit above VR5 - 140 mV"),
+    (r"XMNQ[KDMLEO][AB]|XMPQD?[AB]", "fsa_core", "Gm5 output catch, idle while both outputs sit within 140 mV of VR5"),
+    (r"XMPQG[AB]", "fsa_core", "catch bleed, holds the idle mirror gate at VDD"),
     (r"XMNBK", "fsa_core", "bias kick, off once the bias runs"),
     (r"XMNBKS", "fsa_core", "kick release switch, on once the bias runs"),
 ]
@@ -118,7 +130,7 @@ print vg_v tapa_v tapb_v vref_v
 """
 
 
-def block_deck(header, netlist, vg, tapa, tapb, entries):
+def block_deck(header, netlist, vg, tapa, tapb, entries, cm_shift=0.0):
     # The FSA inputs draw no DC current, so the taps and VG come from the core run as sources. The
     # core and the FSA in one operating point fail in ngspice at every solver setting tried.
     return f"""* headroom, FSA core and integrator at the core's taps and VG
@@ -135,7 +147,7 @@ vclk ibclk 0 0
 
 * mid word, RUN, Gm5 into the demodulator and the integrator at VR5
 xfsa tapa tapb outp outn v1p v1n vdd 0 0 0 0 0 vdd ibfsa vdd 0 fsa_core
-bcm cm 0 v = v(xfsa.vr5)
+bcm cm 0 v = v(xfsa.vr5) + ({cm_shift:.6g})
 rlp outp cm {LOAD_OHMS}
 rln outn cm {LOAD_OHMS}
 
@@ -161,10 +173,68 @@ def table(entries, values):
     rows = []
     for index, (prefix, name, model) in enumerate(entries):
         data = values[index]
-        cell = {"xcore": "bgr_core", "xfsa": "fsa_core", "xint": "integrator"}[prefix]
+        cell = {"xcore": "bgr_core", "xstart": "startup", "xfsa": "fsa_core", "xint": "integrator"}[prefix]
         rows.append({"cell": cell, "name": f"{prefix}.{name.lower()}", "model": model,
                      "margin_mv": 1e3 * data["vsat"], "excluded": exclusion(cell, name), **data})
     return rows
+
+
+def worst(rows, cells):
+    """The row with the least margin among the non-excluded devices of cells."""
+    inner = [row for row in rows if row["cell"] in cells and not row["excluded"]]
+    if not inner:
+        raise MeasureError(f"no device of {', '.join(cells)} to judge")
+    for row in inner:
+        margin = row.get("margin_mv")
+        if margin is None or not math.isfinite(margin):
+            raise MeasureError(f"{row['name']} has no margin")
+    return min(inner, key=lambda row: row["margin_mv"])
+
+
+def device_current(rows, name):
+    """Drain current of one device in A, from its row; a device not in the rows fails."""
+    found = [row for row in rows if row["name"] == name.lower()]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} devices named {name.lower()} in the operating point")
+    current = found[0].get("ids")
+    if current is None or not math.isfinite(current):
+        raise MeasureError(f"{name.lower()} has no drain current")
+    return current
+
+
+def output_current(rows):
+    """Current of the integrator's sourcing output device, checked against the sinking one."""
+    source, sink = (device_current(rows, f"xint.{name}") for name in INTEGRATOR_OUTPUT)
+    if source <= 0 or abs(source - sink) > OUTPUT_MATCH * source:
+        raise MeasureError(f"the integrator output pair {' and '.join(INTEGRATOR_OUTPUT)} carries "
+                           f"{1e9 * source:.4g} and {1e9 * sink:.4g} nA, not one current")
+    return source
+
+
+def clamp_share(clamp, output):
+    """The clamp's current as a percentage of the integrator's output current."""
+    if not output > 0:
+        raise MeasureError(f"integrator output current {output:g} is not positive")
+    return 100.0 * clamp / output
+
+
+def shift_label(shift_mv):
+    """Figure-name part of a common-mode shift: cm_minus50, cm_plus50, or nothing at zero."""
+    if shift_mv == 0:
+        return ""
+    return f"cm_{'minus' if shift_mv < 0 else 'plus'}{abs(shift_mv):g}_"
+
+
+def block_run(header, netlist, folder, vg, tapa, tapb, entries, shift_mv):
+    """Rows of the FSA core and integrator with the integrator's input common mode shifted."""
+    name = "headroom_blocks" + (f"_{shift_label(shift_mv)[:-1]}" if shift_mv else "")
+    log = spice.run(block_deck(header, netlist, vg, tapa, tapb, entries, 1e-3 * shift_mv), folder, name,
+                    timeout=600)
+    vgi, cm = read_value(log, "vgi_v"), read_value(log, "cm_v")
+    if abs(vgi - vg) > 1e-3:
+        raise MeasureError(f"the integrator output settled at {vgi:.4f} V, not at VG = {vg:.4f} V "
+                           f"({shift_mv:+g} mV common-mode shift)")
+    return cm, table(entries, read_probes(log, len(entries)))
 
 
 def main():
@@ -174,6 +244,7 @@ def main():
     text = read_netlist(netlist)
 
     core_entries = [("xcore", name, model) for name, model in devices(text, "bgr_core")]
+    core_entries += [("xstart", name, model) for name, model in devices(text, "startup")]
     block_entries = [("xfsa", name, model) for name, model in devices(text, "fsa_core")]
     block_entries += [("xint", name, model) for name, model in devices(text, "integrator")]
 
@@ -181,12 +252,15 @@ def main():
     vg, tapa, tapb = (read_value(log, name) for name in ("vg_v", "tapa_v", "tapb_v"))
     rows = table(core_entries, read_probes(log, len(core_entries)))
 
-    log = spice.run(block_deck(header, netlist, vg, tapa, tapb, block_entries), folder, "headroom_blocks",
-                    timeout=600)
-    vgi, cm = read_value(log, "vgi_v"), read_value(log, "cm_v")
-    if abs(vgi - vg) > 1e-3:
-        raise MeasureError(f"the integrator output settled at {vgi:.4f} V, not at VG = {vg:.4f} V")
-    rows += table(block_entries, read_probes(log, len(block_entries)))
+    clamp = device_current(rows, f"xstart.{STARTUP_CLAMP}")
+    pulldown = device_current(rows, f"xstart.{STARTUP_PULLDOWN}")
+
+    shifted = {}
+    for shift_mv in CM_SHIFTS_MV:
+        shifted[shift_mv] = block_run(header, netlist, folder, vg, tapa, tapb, block_entries, shift_mv)
+    cm, block_rows = shifted[0]
+    rows += block_rows
+    output = output_current(block_rows)
 
     with open(folder / "headroom_devices.txt", "w") as out:
         out.write(f"{'device':24s} {'vds':>9s} {'vgs':>9s} {'vth':>9s} {'vdsat':>9s} {'margin_mv':>10s} "
@@ -195,17 +269,22 @@ def main():
             out.write(f"{row['name']:24s} {row['vds']:9.4f} {row['vgs']:9.4f} {row['vth']:9.4f} "
                       f"{row['vdss']:9.4f} {row['margin_mv']:10.1f} {row['ids']:11.3e}  {row['excluded'] or ''}\n")
 
-    counted = [row for row in rows if row["cell"] in COUNTED and not row["excluded"]]
-    worst = min(counted, key=lambda row: row["margin_mv"])
+    least = worst(rows, COUNTED)
     print(f"vg_v = {vg:.5g}")
     print(f"vr5_v = {cm:.5g}")
-    print(f"headroom_mv = {worst['margin_mv']:.4g}")
-    print(f"worst device {worst['name']}: VDS {worst['vds']:.4f} V, VDSAT {worst['vdss']:.4f} V")
+    print(f"headroom_mv = {least['margin_mv']:.4g}")
+    print(f"worst device {least['name']}: VDS {least['vds']:.4f} V, VDSAT {least['vdss']:.4f} V")
     for cell in REPORTED:
-        inner = [row for row in rows if row["cell"] == cell and not row["excluded"]]
-        least = min(inner, key=lambda row: row["margin_mv"])
-        print(f"{cell}_headroom_mv = {least['margin_mv']:.4g}")
-        print(f"worst {cell} device {least['name']}: VDS {least['vds']:.4f} V, VDSAT {least['vdss']:.4f} V")
+        for shift_mv, (shifted_cm, shifted_rows) in shifted.items():
+            least = worst(shifted_rows, (cell,))
+            print(f"{cell}_headroom_{shift_label(shift_mv)}mv = {least['margin_mv']:.4g}")
+            print(f"worst {cell} device at CM {shift_mv:+g} mV ({shifted_cm:.4f} V) {least['name']}: "
+                  f"VDS {least['vds']:.4f} V, VDSAT {least['vdss']:.4f} V")
+
+    print(f"clamp_na = {1e9 * clamp:.4g}")
+    print(f"pulldown_na = {1e9 * pulldown:.4g}")
+    print(f"integrator_out_na = {1e9 * output:.4g}")
+    print(f"clamp_share_pct = {clamp_share(clamp, output):.4g}")
     for row in sorted(rows, key=lambda row: row["margin_mv"]):
         if row["cell"] in COUNTED + REPORTED and not row["excluded"] and row["margin_mv"] < MARGIN_MV:
             print(f"below {MARGIN_MV:.0f} mV: {row['name']} at {row['margin_mv']:.1f} mV")

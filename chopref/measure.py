@@ -109,26 +109,3 @@ def start_time(time, branches, fraction=0.5):
             latest = max(latest, float(crossing))
     return latest
 
-
-def ring_percent(time, value, step, settle_from):
-    """Overshoot past the final value after a step, as a share of the first peak deviation.
-
-    The final value is the mean from settle_from to the record's end. The first peak is the
-    largest deviation on the side where the response starts, before it first crosses the final value.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    final = window_mean(time, value, settle_from, time[-1])
-    after = time > step
-    deviation = value[after] - final
-    if deviation.size < 3:
-        raise MeasureError("too few samples after the step")
-    moved = np.nonzero(np.abs(deviation) > 1e-3 * np.abs(deviation).max())[0]
-    if moved.size == 0 or np.abs(deviation).max() == 0:
-        raise MeasureError("the response does not move after the step")
-    side = np.sign(deviation[moved[0]])
-    crossed = np.nonzero(side * deviation < 0)[0]
-    first_end = crossed[0] if crossed.size else deviation.size
-    first_peak = float(np.max(side * deviation[:first_end]))
-    overshoot = float(np.max(-side * deviation[first_end:])) if crossed.size else 0.0
-    return 100.0 * max(overshoot, 0.0) / first_peak

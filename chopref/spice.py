@@ -71,38 +71,46 @@ def cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
-def run_once(deck, log, timeout):
-    """One ngspice run. Returns its exit code and output, or None if it stalled."""
+def run_once(deck, log, timeout, watch=None):
+    """One ngspice run. Returns its exit code and output, or None if it stalled.
+
+    watch, if given, is called at every poll and once more at the end, to report progress.
+    """
     with open(log, "w") as out:
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
                                 stderr=subprocess.STDOUT, text=True)
-        start = time.monotonic()
-        last_cpu, last_change = 0.0, start
-        while proc.poll() is None:
-            time.sleep(POLL_SECONDS)
-            now = time.monotonic()
-            try:
-                used = cpu_seconds(proc.pid)
-            except (FileNotFoundError, ProcessLookupError):
-                continue
-            if used > last_cpu:
-                last_cpu, last_change = used, now
-            if now - start > timeout:
+        try:
+            start = time.monotonic()
+            last_cpu, last_change = 0.0, start
+            while proc.poll() is None:
+                time.sleep(POLL_SECONDS)
+                if watch:
+                    watch()
+                now = time.monotonic()
+                try:
+                    used = cpu_seconds(proc.pid)
+                except (FileNotFoundError, ProcessLookupError):
+                    continue
+                if used > last_cpu:
+                    last_cpu, last_change = used, now
+                if now - start > timeout:
+                    raise SimulationError(f"{deck}: ngspice timed out after {timeout} s")
+                if now - last_change > STALL_SECONDS:
+                    return None
+        finally:
+            if proc.poll() is None:
                 proc.kill()
                 proc.wait()
-                raise SimulationError(f"{deck}: ngspice timed out after {timeout} s")
-            if now - last_change > STALL_SECONDS:
-                proc.kill()
-                proc.wait()
-                return None
+    if watch:
+        watch()
     return proc.returncode, log.read_text()
 
 
-def run(deck_text, folder, name="run", timeout=3600):
+def run(deck_text, folder, name="run", timeout=3600, watch=None):
     """Write a deck into folder, run ngspice in batch mode there and return its log text.
 
     Raises SimulationError when ngspice fails, times out or reports an error, so that a
-    command bench exits non-zero instead of printing stale figures.
+    command bench exits non-zero instead of printing stale figures. watch goes to run_once.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -115,7 +123,7 @@ def run(deck_text, folder, name="run", timeout=3600):
     # no CPU time is used). A run whose CPU time stands still for STALL_SECONDS is killed and
     # started again; the deck is the same, so the result is too.
     for attempt in range(1, ATTEMPTS + 1):
-        outcome = run_once(deck, log, timeout)
+        outcome = run_once(deck, log, timeout, watch)
         if outcome is not None:
             break
         print(f"{deck}: ngspice used no CPU for {STALL_SECONDS} s, attempt {attempt} killed", file=sys.stderr)
@@ -131,7 +139,7 @@ def run(deck_text, folder, name="run", timeout=3600):
     return text
 
 
-LEAF_CELLS = ["bgr_core", "startup", "bias", "chopper", "fsa_core", "integrator", "comparator", "clockgen",
+LEAF_CELLS = ["bgr_core", "startup", "bias", "chopper", "chopper_out", "fsa_core", "integrator", "comparator", "clockgen",
               "ls_up", "ls_down"]
 
 

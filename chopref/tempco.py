@@ -8,7 +8,7 @@ from chopref import held, measure, spice
 from chopref.spice import SimulationError
 
 TEMPS = (0, 25, 50, 75, 100)
-CYCLES = 65
+CYCLES = 35
 # VREF must stay within 0.1 mV of its final mean for this many cycles before the averaging window.
 MARGIN = 5
 

@@ -122,31 +122,33 @@ def integrator():
     sheet = Sheet(["INP", "INN", "VG", "IB", "VDD", "VSS"])
 
     sheet.section("Bias from the 1 uA into IB")
-    sheet.nmos("MNIB", "IB", "IB", "VSS", "64u", "4u", 4, note="1 uA diode, low density for tail headroom")
-    sheet.nmos("MNT", "T", "IB", "VSS", "32u", "4u", 2, note="0.5 uA tail, saturated at 0.1 V")
+    sheet.nmos("MNIB", "IB", "IB", "VSS", "16u", "4u", 2, note="1 uA diode")
+    sheet.nmos("MNBP", "BP", "IB", "VSS", "8u", "4u", note="0.5 uA into the PMOS reference")
+    sheet.pmos("MPBP", "BP", "BP", "VDD", "32u", "4u", 2, note="0.5 uA diode, low density for tail headroom")
+    sheet.pmos("MPT", "T", "BP", "VDD", "32u", "4u", 2, note="0.5 uA tail, saturated at 0.1 V")
 
-    # The inputs sit at the Gm5 output common mode, one NMOS VGS above VSS, so the pair runs
-    # at a far lower density than that reference to leave room for the tail.
-    sheet.section("Input pair and PMOS loads")
-    sheet.nmos("MNA", "DA", "INP", "T", "200u", "1u", 8, note="deep weak inversion, 0.25 uA")
-    sheet.nmos("MNB", "DB", "INN", "T", "200u", "1u", 8, note="deep weak inversion, 0.25 uA")
-    sheet.pmos("MPA", "DA", "DA", "VDD", "8u", "8u", note="diode load, 64 um2 for offset")
-    sheet.pmos("MPB", "DB", "DB", "VDD", "8u", "8u", note="diode load, 64 um2 for offset")
+    # The inputs sit at the Gm5 output common mode, one core-mirror VSG below VDD, and follow VDD
+    # through CM. A PMOS pair with its tail at VDD keeps its headroom wherever the supply goes.
+    sheet.section("Input pair and NMOS loads")
+    sheet.pmos("MPA", "DA", "INP", "T", "200u", "1u", 8, note="weak inversion, 0.25 uA")
+    sheet.pmos("MPB", "DB", "INN", "T", "200u", "1u", 8, note="weak inversion, 0.25 uA")
+    sheet.nmos("MNA", "DA", "DA", "VSS", "8u", "8u", note="diode load, 64 um2 for offset")
+    sheet.nmos("MNB", "DB", "DB", "VSS", "8u", "8u", note="diode load, 64 um2 for offset")
 
     sheet.section("Output mirrors, gain 2")
-    sheet.pmos("MPOA", "VG", "DA", "VDD", "16u", "8u", 2, note="sources 0.5 uA into VG")
-    sheet.pmos("MPOB", "NM", "DB", "VDD", "16u", "8u", 2, note="0.5 uA into the NMOS mirror")
-    sheet.nmos("MNM", "NM", "NM", "VSS", "16u", "8u", note="mirror diode")
-    sheet.nmos("MNO", "VG", "NM", "VSS", "16u", "8u", note="sinks 0.5 uA from VG, 0.1 V saturation")
-    for node in ("T", "DA", "DB", "NM"):
+    sheet.nmos("MNO", "VG", "DA", "VSS", "16u", "8u", 2, note="sinks 0.5 uA from VG")
+    sheet.nmos("MNOB", "NM", "DB", "VSS", "16u", "8u", 2, note="0.5 uA into the PMOS mirror")
+    sheet.pmos("MPM", "NM", "NM", "VDD", "16u", "8u", note="mirror diode")
+    sheet.pmos("MPO", "VG", "NM", "VDD", "16u", "8u", note="sources 0.5 uA into VG")
+    for node in ("BP", "T", "DA", "DB", "NM"):
         sheet.wire(f"CW{node}", node)
 
-    # Ci runs from VG back to INN, the inverting input, so net current into INP raises VG
-    # at 2 I/Ci. INP gets the same capacitance to VSS, so a common-mode current from Gm5
-    # moves both inputs alike and leaves VG alone. Both inputs take the top plates.
+    # Ci runs from VG back to INN, the inverting input, so net current into INP raises VG at
+    # 2 I/Ci. CM holds INP to VDD, as the core mirrors hold VG, so a supply step carries INP, INN
+    # and VG along and leaves VSG alone. Both inputs take the top plates.
     sheet.section("Integrating capacitors: 4 x 5 pF each")
     sheet.cmim("CI", "INN", "VG", "57.7e-6", count=4, note="Ci = 20 pF, bottom plate on VG")
-    sheet.cmim("CM", "INP", "VSS", "57.7e-6", count=4, note="matches Ci on INP")
+    sheet.cmim("CM", "INP", "VDD", "57.7e-6", count=4, note="matches Ci on INP, bottom plate on VDD")
     sheet.wire("CWVG", "VG", "20f", note="wire to the core mirrors")
     return sheet
 

@@ -164,25 +164,37 @@ class Sheet:
         return path
 
 
-def chopper():
+def chopper(cell="chopper", width="1u"):
     ports = [("A", "io"), ("B", "io"), ("P", "io"), ("N", "io")]
     ports += [(name, "in") for name in ("SAP", "SAPB", "SBN", "SBNB", "SAN", "SANB", "SBP", "SBPB")]
     ports += [("VDD", "io"), ("VSS", "io")]
-    sheet = Sheet("chopper", ports)
+    sheet = Sheet(cell, ports)
 
     # Every switch is the same transmission gate, with equal NMOS and PMOS widths so that
     # the overlap feedthrough of the two clock edges cancels to first order.
     for x, y in (("A", "P"), ("B", "N"), ("A", "N"), ("B", "P")):
         sheet.section(f"{x} to {y}", columns=2)
-        sheet.n(f"MN{x}{y}", y, f"S{x}{y}", x, "1u", "0.45u",
-                "short and narrow for little channel charge, conducts at the 0.23 V taps")
-        sheet.p(f"MP{x}{y}", y, f"S{x}{y}B", x, "1u", "0.45u",
-                "matches the NMOS overlap, carries the Gm5 outputs above 0.5 V")
+        if cell == "chopper":
+            sheet.n(f"MN{x}{y}", y, f"S{x}{y}", x, width, "0.45u",
+                    "short and narrow for little channel charge, conducts at the 0.23 V taps")
+            sheet.p(f"MP{x}{y}", y, f"S{x}{y}B", x, width, "0.45u",
+                    "matches the NMOS overlap, carries the Gm5 outputs above 0.5 V")
+        else:
+            sheet.n(f"MN{x}{y}", y, f"S{x}{y}", x, width, "0.45u",
+                    "wide: both devices are near threshold at 0.7 to 1 V, slow and cold")
+            sheet.p(f"MP{x}{y}", y, f"S{x}{y}B", x, width, "0.45u", "matches the NMOS overlap")
 
     sheet.section("wire estimates")
     for net in ("A", "B", "P", "N"):
         sheet.wire(net)
     return sheet.write()
+
+
+def chopper_out():
+    # The demodulator carries the integrator inputs, which the supply ramp leaves up to 0.3 V
+    # above the Gm5 outputs through CM. With 1 um gates they discharged through about 5 MOhm
+    # at slow_cold and held the integrator saturated for several cycles.
+    return chopper("chopper_out", "8u")
 
 
 def comparator():
@@ -419,7 +431,7 @@ def clockgen():
     return sheet.write()
 
 
-CELLS = {"chopper": chopper, "clockgen": clockgen, "comparator": comparator, "ls_up": ls_up,
+CELLS = {"chopper": chopper, "chopper_out": chopper_out, "clockgen": clockgen, "comparator": comparator, "ls_up": ls_up,
          "ls_down": ls_down}
 
 if __name__ == "__main__":

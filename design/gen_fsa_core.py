@@ -213,14 +213,19 @@ def build():
                        w_tri="0.5u", l_tri="16u", note="0.25 uA a side, +-0.25 uA of range")
     sheet.wire("CWV3", "V3")
 
-    sheet.section("Gm5: one Gm2 unit on V1, 18:1 NMOS mirrors to OUTP/OUTN (8 nS)")
+    sheet.section("Gm5: one Gm2 unit on V1, 13:2 NMOS mirrors to OUTP/OUTN (20 nS, loop crossover near 8 kHz)")
     sheet.krummenacher("G5", "V1P", "V1N", "D5A", "D5B", note="0.15 uS a side", **unit)
-    sheet.nmos("MND5A", "D5A", "D5A", "VSS", "9u", "2u", 18, note="18 units")
-    sheet.nmos("MND5B", "D5B", "D5B", "VSS", "9u", "2u", 18, note="18 units")
-    sheet.nmos("MNO5A", "OUTP", "D5A", "VSS", "0.5u", "2u", note="one unit")
-    sheet.nmos("MNO5B", "OUTN", "D5B", "VSS", "0.5u", "2u", note="one unit")
-    sheet.pmos("MPO5A", "OUTP", "CM5", "VDD", "3u", "2u", note="1:4 of MPCM5, balanced at 2/3 of the CMFB range")
-    sheet.pmos("MPO5B", "OUTN", "CM5", "VDD", "3u", "2u")
+    sheet.nmos("MND5A", "D5A", "D5A", "VSS", "6.5u", "2u", 13, note="13 units")
+    sheet.nmos("MND5B", "D5B", "D5B", "VSS", "6.5u", "2u", 13, note="13 units")
+    sheet.nmos("MNO5A", "OUTP", "D5A", "VSS", "1u", "2u", 2, note="two units, 14.5 nA")
+    sheet.nmos("MNO5B", "OUTN", "D5B", "VSS", "1u", "2u", 2, note="two units, 14.5 nA")
+    # The sinks give the output common-mode feedback 77 nA a side to pull down with. The supply ramp
+    # leaves the outputs up to 80 mV above VR5 once the catch lets go, and with the mirrors' 14.5 nA
+    # alone they came down at 3 mV a cycle while VREF drifted by 0.3 mV. Their mismatch is chopped.
+    sheet.nmos("MNB5A", "OUTP", "IB", "VSS", "2u", "32u", note="62.5 nA bias sink")
+    sheet.nmos("MNB5B", "OUTN", "IB", "VSS", "2u", "32u", note="62.5 nA bias sink")
+    sheet.pmos("MPO5A", "OUTP", "CM5", "VDD", "44u", "2u", 4, note="11:3 of MPCM5, 77 nA at 2/3 of the CMFB range")
+    sheet.pmos("MPO5B", "OUTN", "CM5", "VDD", "44u", "2u", 4)
     sheet.pmos("MPCM5", "CM5", "CM5", "VDD", "12u", "2u", note="output common-mode diode")
     for side, node in (("A", "OUTP"), ("B", "OUTN")):
         sheet.nmos(f"MNTO5{side}", f"TO5{side}", "IB", "VSS", "0.5u", "24u", note="16 nA tail")
@@ -230,30 +235,46 @@ def build():
     for node in ("D5A", "D5B", "CM5", "OUTP", "OUTN"):
         sheet.wire(f"CW{node}", node)
 
-    # A PMOS pair: with VR5 near 0.70 V at slow_cold an NMOS pair left its tail 40 mV, the catch
-    # never fired, and a clipped V1 pulled both outputs and the integrator inputs to 0.3 V.
-    sheet.section("Gm5 output catch: sources 2 uA into an output that sits 140 mV or more below VR5")
+    # PMOS pairs: with VR5 near 0.70 V at slow_cold an NMOS pair left its tail 40 mV, the catch
+    # never fired, and a clipped V1 pulled both outputs and the integrator inputs to 0.3 V. The sink
+    # half holds an output that CM drags up with VDD during the supply ramp.
+    sheet.section("Gm5 output catch: from 60 mV off VR5 on, sources or sinks 2 uA by 140 mV")
     for side, node in (("A", "OUTP"), ("B", "OUTN")):
         sheet.pmos(f"MPQT{side}", f"QT{side}", "BP", "VDD", "8u", "8u", note="0.25 uA tail")
-        sheet.pmos(f"MPQR{side}", "VSS", "VR5", f"QT{side}", "16u", "1u", note="reference side, 16:1 width, 140 mV offset")
-        sheet.pmos(f"MPQS{side}", f"QY{side}", node, f"QT{side}", "1u", "1u", note="output side")
-        sheet.nmos(f"MNQK{side}", f"QY{side}", "IB", "VSS", "1.5u", "8u", note="187 nA threshold, 75% of the tail")
+        sheet.pmos(f"MPQR{side}", "VSS", "VR5", f"QT{side}", "16u", "1u", note="reference side, 4:1 width, 60 mV offset")
+        sheet.pmos(f"MPQS{side}", f"QY{side}", node, f"QT{side}", "4u", "1u", note="output side, wide for tail headroom at slow_cold")
+        sheet.nmos(f"MNQK{side}", f"QY{side}", "IB", "VSS", "2u", "16u", note="125 nA, with MPQB a 156 nA threshold, 60% of the tail")
         sheet.nmos(f"MNQD{side}", f"QY{side}", f"QY{side}", "VSS", "1u", "1u", note="excess only")
         sheet.nmos(f"MNQM{side}", f"QX{side}", f"QY{side}", "VSS", "1u", "1u", note="copies the excess")
         sheet.pmos(f"MPQD{side}", f"QX{side}", f"QX{side}", "VDD", "1u", "1u", note="excess only")
-        sheet.pmos(f"MPQ{side}", node, f"QX{side}", "VDD", "32u", "1u", note="32 times the excess")
+        # Without the bleed, QX holds MPQ's 0.6 pF of gate once the excess stops, and MPQ kept
+        # sourcing a current that decayed like 1/t into the output for tens of cycles.
+        sheet.pmos(f"MPQG{side}", f"QX{side}", "BP", "VDD", "1u", "8u", note="31 nA bleed turns MPQ off")
+        sheet.pmos(f"MPQ{side}", node, f"QX{side}", "VDD", "128u", "1u", 8, note="128 times the excess: 2 uA by 140 mV at fast_hot, where the threshold sits higher")
         for inner in ("QT", "QX", "QY"):
+            sheet.wire(f"CW{inner}{side}", f"{inner}{side}")
+    for side, node in (("A", "OUTP"), ("B", "OUTN")):
+        sheet.pmos(f"MPQU{side}", f"QU{side}", "BP", "VDD", "8u", "8u", note="0.25 uA tail")
+        sheet.pmos(f"MPQV{side}", f"QZ{side}", "VR5", f"QU{side}", "4u", "1u", note="reference side, wide for tail headroom")
+        sheet.pmos(f"MPQW{side}", "VSS", node, f"QU{side}", "16u", "1u", note="output side, 4:1 width, 60 mV offset")
+        sheet.nmos(f"MNQL{side}", f"QZ{side}", "IB", "VSS", "2u", "13u", note="154 nA threshold")
+        sheet.nmos(f"MNQE{side}", f"QZ{side}", f"QZ{side}", "VSS", "1u", "1u", note="excess only")
+        sheet.nmos(f"MNQO{side}", node, f"QZ{side}", "VSS", "128u", "1u", 8, note="sinks 128 times the excess")
+        for inner in ("QU", "QZ"):
             sheet.wire(f"CW{inner}{side}", f"{inner}{side}")
 
     sheet.section("Gm5 coarse path: dead zone on V1, push-pull into OUTP/OUTN")
     sheet.krummenacher("K", "V1P", "V1N", "KA", "KB", tail=("2u", "8u"), w_in="1u", l_in="4u",
                        w_tri="0.5u", l_tri="12u", note="62 nA a side")
     for side, out, other in (("A", "OUTP", "OUTN"), ("B", "OUTN", "OUTP")):
+        # The side carries 106 to 179 nA at full clip over the corners. A threshold at 60% of that
+        # made the coarse path act inside the loop's linear range, and the loop kept a limit cycle
+        # of +-20 mV at VREF.
         sheet.nmos(f"MNKS{side}", f"K{side}", "IB", "VSS", "1.1u", "8u",
                    note="110 nA threshold: acts only with V1 near its clamps")
         sheet.nmos(f"MNKD{side}", f"K{side}", f"K{side}", "VSS", "1u", "1u", note="excess only")
         sheet.nmos(f"MNKO{side}", out, f"K{side}", "VSS", "0.5u", "1u",
-                   note="half the excess: VG slews near 1 mV/us, slow enough to stop without ringing")
+                   note="half the excess, slow enough to stop without ringing")
         sheet.nmos(f"MNKX{side}", f"PK{side}", f"K{side}", "VSS", "1u", "1u")
         sheet.pmos(f"MPKD{side}", f"PK{side}", f"PK{side}", "VDD", "2u", "1u")
         sheet.pmos(f"MPKO{side}", other, f"PK{side}", "VDD", "1u", "1u", note="sources half the excess")

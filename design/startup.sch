@@ -46,12 +46,12 @@ C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RC w=0.5e-6 l=1540e-6 model=rppd body=V
 C {lab_pin.sym} 600 370 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 600 430 0 0 {name=l24 lab=Z}
 T {0.8 M: 0.4 V at the final current, so MC stays off until the current rises by half} 640 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=MC l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=MC l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 400 0 0 {name=l25 lab=Z}
 C {lab_pin.sym} 820 370 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 820 430 0 0 {name=l27 lab=VG}
 C {lab_pin.sym} 820 400 0 0 {name=l28 lab=VDD}
-T {over-current clamp: outruns the integrator's 0.5 uA while its inputs are below their range at power-up} 840 380 0 0 0.2 0.2 {}
+T {over-current clamp, 1u/2u: over 0.1 uA at twice the final current at tt, and under 1% of the integrator's 0.5 uA at the settled state of fast_hot, where the 0.37 V VSG nears threshold} 840 380 0 0 0.2 0.2 {}
 C {capa.sym} 1000 400 0 0 {name=CW2 value=5f m=1}
 C {lab_pin.sym} 1000 370 0 0 {name=l29 lab=Z}
 C {lab_pin.sym} 1000 430 0 0 {name=l30 lab=VSS}

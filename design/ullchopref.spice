@@ -15,7 +15,7 @@ xbias VDD VSS IBFSA IBINT IBCLK bias
 * chopped error amplifier
 xchin TAPA TAPB INP INN IAP IAPB IBN IBNB IAN IANB IBP IBPB VDD VSS chopper
 xfsa INP INN OUTP OUTN V1P V1N W4 W3 W2 W1 W0 INJP INJN IBFSA VDD VSS fsa_core
-xchout OUTP OUTN DEMP DEMN OAP OAPB OBN OBNB OAN OANB OBP OBPB VDD VSS chopper
+xchout OUTP OUTN DEMP DEMN OAP OAPB OBN OBNB OAN OANB OBP OBPB VDD VSS chopper_out
 xint DEMN DEMP VG IBINT VDD VSS integrator
 
 * phase detector for the calibration

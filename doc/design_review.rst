@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
 Each finding R1 to R12 came with a failing case worked through by hand calculation, and the plan was
 fixed before any circuit was drawn. A second review measured the first cut's whole-circuit run and
 read the revised plan (R13 to R22). A third review read the plan with the comparator behind a
-track-and-hold and 2 um logic (R23 and R24). The last column names the bench figure, test or run that
+track-and-hold and 2 um logic (C1 and C2). A fourth review read the netlists and waveforms of the
+clean-clone CI run of commit 6539f2f, and a fresh reviewer then read the revised plan (R23 to R30). The last column names the bench figure, test or run that
 covers the finding and what it gave. Where that run belongs to a later part of the work, the entry says so,
 and the item stands in ``signoff/pending`` until it exists.
 
@@ -193,7 +194,7 @@ and the item stands in ``signoff/pending`` until it exists.
      - moderate
      - The chains stay series devices.
      - Kept as series devices; fsa_ac's hand_error_pct in CI.
-   * - R23
+   * - C1
      - The ramp comparator's output and the gates to TRK add their delay to td. With 2 um gates and a
        comparator output of 0.25 uA into 18 fF the reviewer put it at 65 ns, moving by about 21 ns
        over the corners against the 20 ns of the window that the budget leaves.
@@ -204,7 +205,7 @@ and the item stands in ``signoff/pending`` until it exists.
        td by 4.9 ns over the corners and switched inside one solver step at fast_hot.
      - clockgen_td reads td from the injected edge to the TRK edge: 215.8, 218.3 and 217.7 ns at tt,
        slow_cold and fast_hot (`signoff sim`, outside CI, make corners prints it).
-   * - R24
+   * - C2
      - CMPEN rises just after the rising edge that starts a deciding cycle, while CKB can still be
        high for 1 to 2 ns, so CMPCK gives a runt evaluation and TRK a short hold at the chop edge.
      - moderate

@@ -27,14 +27,15 @@ def test_devices_rejects_missing_cell():
 
 
 @pytest.mark.parametrize("name, excluded", [
-    ("XMPG4R1S0", True), ("XMPSAR1", True), ("XMPKR2", True), ("XMSV1P0", True), ("XMD1A", True),
-    ("XMPT1", False), ("XMPG4TA", False), ("XMNTO5A", False), ("XMNQTA", False), ("XMPBKU", False), ("XMPVR5", False)])
+    ("XMPG4R1S0", True), ("XMPSAR1", True), ("XMNQLA", True), ("XMNQOB", True), ("XMPQGA", True), ("XMPKR2", True), ("XMSV1P0", True), ("XMD1A", True),
+    ("XMPT1", False), ("XMPG4TA", False), ("XMNTO5A", False), ("XMNQTA", False), ("XMPBKU", False), ("XMPVR5", False),
+    ("XMPQUA", False), ("XMPQWB", False)])
 def test_exclusions_name_triode_devices_only(name, excluded):
     assert (headroom.exclusion("fsa_core", name) is not None) == excluded
 
 
 def test_integrator_tail_is_never_excluded():
-    assert headroom.exclusion("integrator", "XMNT") is None
+    assert headroom.exclusion("integrator", "XMPT") is None
 
 
 def test_probes_are_read_back_and_gaps_fail():
@@ -45,3 +46,94 @@ def test_probes_are_read_back_and_gaps_fail():
     assert headroom.read_probes(log, 1)[0]["vsat"] == 0.5
     with pytest.raises(MeasureError):
         headroom.read_probes(log.replace("d0_vsat = 0.5", ""), 1)
+
+
+def row(name, margin_mv, cell="integrator", excluded=None, ids=5e-7):
+    return {"cell": cell, "name": name, "margin_mv": margin_mv, "excluded": excluded, "ids": ids,
+            "vds": 0.3, "vdss": 0.1}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_the_least_margin_in_either_order(order):
+    rows = [row("xint.xmpt", 80.0), row("xint.xmpa", 35.0)][::order]
+    assert headroom.worst(rows, ("integrator",))["name"] == "xint.xmpa"
+
+
+def test_worst_skips_excluded_devices_and_other_cells():
+    rows = [row("xint.xmpt", 80.0), row("xint.xmpa", 5.0, excluded="triode"), row("xfsa.xmpt1", 1.0, "fsa_core")]
+    assert headroom.worst(rows, ("integrator",))["name"] == "xint.xmpt"
+
+
+def test_worst_fails_on_a_missing_margin_or_no_device():
+    rows = [row("xint.xmpt", 80.0), row("xint.xmpa", 35.0)]
+    del rows[1]["margin_mv"]
+    with pytest.raises(MeasureError):
+        headroom.worst(rows, ("integrator",))
+    with pytest.raises(MeasureError):
+        headroom.worst([row("xint.xmpt", float("nan"))], ("integrator",))
+    with pytest.raises(MeasureError):
+        headroom.worst([row("xfsa.xmpt1", 1.0, "fsa_core")], ("integrator",))
+
+
+def test_device_current_reads_one_device_and_fails_without_it():
+    rows = [row("xstart.xmc", 0, "startup", ids=3e-9), row("xstart.xms1", 0, "startup", ids=-2e-12)]
+    assert headroom.device_current(rows, "xstart.XMC") == 3e-9
+    assert headroom.device_current(rows, "xstart.XMS1") == -2e-12
+    with pytest.raises(MeasureError):
+        headroom.device_current(rows, "xstart.XMS3")
+    del rows[0]["ids"]
+    with pytest.raises(MeasureError):
+        headroom.device_current(rows, "xstart.XMC")
+
+
+def output_rows(source, sink):
+    names = [f"xint.{name.lower()}" for name in headroom.INTEGRATOR_OUTPUT]
+    return [row(names[0], 100.0, ids=source), row(names[1], 100.0, ids=sink)]
+
+
+def test_output_current_is_the_sourcing_device():
+    assert headroom.output_current(output_rows(500e-9, 499e-9)) == 500e-9
+
+
+@pytest.mark.parametrize("source, sink", [(500e-9, 250e-9), (250e-9, 500e-9), (-500e-9, -500e-9)])
+def test_output_current_fails_when_the_pair_does_not_carry_one_current(source, sink):
+    with pytest.raises(MeasureError):
+        headroom.output_current(output_rows(source, sink))
+
+
+def test_output_current_fails_without_the_sinking_device():
+    with pytest.raises(MeasureError):
+        headroom.output_current(output_rows(500e-9, 500e-9)[:1])
+
+
+def test_clamp_share_is_a_percentage_of_the_output():
+    assert headroom.clamp_share(2e-9, 500e-9) == pytest.approx(0.4)
+    assert headroom.clamp_share(500e-9, 2e-9) == pytest.approx(25000)
+    with pytest.raises(MeasureError):
+        headroom.clamp_share(2e-9, 0.0)
+
+
+@pytest.mark.parametrize("shift, label", [(-50, "cm_minus50_"), (0, ""), (50, "cm_plus50_")])
+def test_shift_labels_name_the_figures(shift, label):
+    assert headroom.shift_label(shift) == label
+
+
+def test_block_deck_shifts_the_integrator_common_mode():
+    deck = headroom.block_deck("h.spice", "n.spice", 0.9, 0.28, 0.28, [], -0.05)
+    assert "bcm cm 0 v = v(xfsa.vr5) + (-0.05)\n" in deck
+    assert "bcm cm 0 v = v(xfsa.vr5) + (0)\n" in headroom.block_deck("h.spice", "n.spice", 0.9, 0.28, 0.28, [])
+
+
+def test_startup_devices_enter_the_core_table():
+    entries = [("xstart", "XMC", "sg13_hv_pmos")]
+    values = {0: {"vds": -0.9, "vgs": -0.5, "vth": -0.4, "vdss": 0.1, "vsat": 0.8, "ids": 3e-9}}
+    rows = headroom.table(entries, values)
+    assert rows[0]["cell"] == "startup" and rows[0]["name"] == "xstart.xmc"
+    assert headroom.device_current(rows, "xstart.XMC") == 3e-9
+
+
+def test_read_value_reads_a_named_line_and_fails_without_it():
+    log = "vgi_v = 9.250000e-01\ncm_v = 5.1e-01\n"
+    assert headroom.read_value(log, "cm_v") == pytest.approx(0.51)
+    with pytest.raises(MeasureError):
+        headroom.read_value(log, "vg_v")

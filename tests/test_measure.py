@@ -95,34 +95,3 @@ def test_missing_inputs_fail(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.start_time(time, {"off": np.zeros_like(time)})
 
-
-def _second_order_step(zeta, sign=1.0):
-    time = np.linspace(0, 600e-6, 60001)
-    step = 100e-6
-    omega = 2 * math.pi * 20e3
-    tau = np.clip(time - step, 0, None)
-    omega_d = omega * math.sqrt(1 - zeta ** 2)
-    # an impulse-like disturbance that decays through ringing to the old value plus an offset
-    response = np.exp(-zeta * omega * tau) * np.sin(omega_d * tau)
-    return time, step, 1.0 + sign * 0.01 * response
-
-
-def test_ring_percent_of_known_damping_either_sign():
-    # successive peaks of exp(-zeta w t) sin(w_d t) differ by exp(-pi zeta / sqrt(1 - zeta^2))
-    zeta = 0.3
-    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
-    for sign in (1.0, -1.0):
-        time, step, value = _second_order_step(zeta, sign)
-        assert measure.ring_percent(time, value, step, 500e-6) == pytest.approx(expected, rel=0.02)
-
-
-def test_ring_percent_of_a_plain_decay_is_zero():
-    time = np.linspace(0, 600e-6, 6001)
-    value = 1.0 + 0.01 * np.exp(-np.clip(time - 100e-6, 0, None) / 20e-6) * (time > 100e-6)
-    assert measure.ring_percent(time, value, 100e-6, 500e-6) == pytest.approx(0.0, abs=1e-3)
-
-
-def test_ring_percent_rejects_a_flat_record():
-    time = np.linspace(0, 600e-6, 601)
-    with pytest.raises(measure.MeasureError):
-        measure.ring_percent(time, np.ones_like(time), 100e-6, 500e-6)

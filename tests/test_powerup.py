@@ -1,3 +1,4 @@
+import io
 from pathlib import Path
 
 import numpy as np
@@ -101,3 +102,140 @@ def test_deck_prints_two_cpu_marks():
                         Path("waves.txt"))
     marks = [line for line in text.splitlines() if line.startswith("rusage")]
     assert marks == ["rusage totalcputime", "rusage all"]
+
+
+def test_progress_deck_keeps_the_cost_mark_between_its_pauses():
+    text = powerup.deck({"vdd": 1.8, "vcore": 1.2}, "h.spice", "n.spice", "w.txt", progress_every=10)
+    lines = text.splitlines()
+    stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when")]
+    expected = sorted([powerup.COST_FROM * powerup.PERIOD] +
+                      [(cycle + powerup.PROGRESS_PHASE) * powerup.PERIOD for cycle in range(10, 150, 10)])
+    assert stops == pytest.approx(expected)
+    assert [line.split()[0] for line in lines if line.startswith(("tran ", "resume"))] == ["tran"] + ["resume"] * 15
+    cost = lines.index("rusage totalcputime")
+    assert lines[cost - 1] == "resume" and lines[cost - 2] == f"stop when time > {powerup.COST_FROM * powerup.PERIOD:g}"
+    reports = [line.split()[2] for line in lines if line.startswith('echo "progress')]
+    assert reports == [str(cycle) for cycle in range(10, 160, 10)]
+    assert lines.index("rusage all") > lines.index(next(line for line in lines if 'progress 150' in line))
+
+
+def test_short_run_reaches_its_cost_mark_at_the_end():
+    text = powerup.deck({"vdd": 1.8, "vcore": 1.2}, "h.spice", "n.spice", "w.txt", stop_cycles=30, progress_every=10)
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("rusage")] == ["rusage totalcputime", "rusage all"]
+    reports = [line.split()[2] for line in lines if line.startswith('echo "progress')]
+    assert reports == ["10", "20", "30"]
+
+
+def test_deck_without_progress_has_no_report():
+    text = powerup.deck({"vdd": 1.8, "vcore": 1.2}, "h.spice", "n.spice", "w.txt")
+    assert "progress" not in text
+    assert sum(line.startswith("stop when") for line in text.splitlines()) == 1
+
+
+@pytest.mark.parametrize("hold, ready, held_max, state", [
+    (0.0, 0.0, 0.0, "RUN0"), (1.2, 0.0, 1.2, "CAL"), (0.0, 0.0, 1.2, "RUN"), (0.0, 1.2, 1.2, "RUN READY")])
+def test_progress_state_follows_hold_and_ready(hold, ready, held_max, state):
+    assert powerup.progress_state(hold, ready, held_max, 1.2) == state
+
+
+def test_progress_state_of_a_held_word():
+    assert powerup.progress_state(0.0, 1.2, 0.0, 1.2, word_held=True) == "HELD READY"
+
+
+def test_progress_line_reads_cycle_vref_and_state():
+    line = "progress 50 5.0250E-04 0.600123 1.19 0.01 1.2"
+    text = powerup.progress_line(line, 1.2)
+    assert "cycle  50" in text and "502.50 us" in text and "600.123 mV" in text and text.endswith("CAL")
+    assert "=" not in text
+
+
+@pytest.mark.parametrize("line", ["progress 50 5.0250E-04 0.600123 1.19 0.01", "progress 50 5e-4 0.6 nope 0 0",
+                                  "cycle 50 5e-4 0.6 0 0 0", "progress fifty 5e-4 0.6 0 0 0"])
+def test_progress_line_rejects_a_garbled_line(line):
+    with pytest.raises(measure.MeasureError):
+        powerup.progress_line(line, 1.2)
+
+
+def test_progress_prints_complete_lines_once(tmp_path):
+    path = tmp_path / "progress.txt"
+    out = io.StringIO()
+    watch = powerup.Progress(path, 1.2, out=out)
+    watch()
+    assert out.getvalue() == ""
+    path.write_text("progress 10 1.025e-4 0.61 0 0 0\nprogress 20 2.0")
+    watch()
+    assert out.getvalue().count("\n") == 1 and "cycle  10" in out.getvalue()
+    with open(path, "a") as file:
+        file.write("25e-4 0.6 1.2 0 1.2\n")
+    watch()
+    watch()
+    lines = out.getvalue().splitlines()
+    assert len(lines) == 2 and "cycle  20" in lines[1] and lines[1].endswith("CAL")
+
+
+def test_value_at_interpolates_and_fails_outside_the_record():
+    time = np.array([0.0, 1e-6, 2e-6])
+    value = np.array([0.0, 0.4, 1.2])
+    assert powerup.value_at(time, value, 1.5e-6) == pytest.approx(0.8)
+    with pytest.raises(measure.MeasureError):
+        powerup.value_at(time, value, 3e-6)
+
+
+@pytest.mark.parametrize("peak_cycle", [3, 31])
+def test_peak_cycle_mean_finds_the_highest_cycle(peak_cycle):
+    time = np.linspace(0, 40 * powerup.PERIOD, 40 * 200 + 1)
+    # a square chop ripple of 10 mV about 0.6 V, with one cycle 20 mV higher
+    value = 0.6 + 0.01 * np.sign(np.sin(2 * np.pi * time / powerup.PERIOD))
+    value[(time > peak_cycle * powerup.PERIOD) & (time < (peak_cycle + 1) * powerup.PERIOD)] += 0.02
+    assert powerup.peak_cycle_mean(time, value, powerup.PERIOD, 0, 40) == pytest.approx(0.62, abs=2e-4)
+
+
+def test_peak_cycle_mean_fails_past_the_record():
+    time = np.linspace(0, 30 * powerup.PERIOD, 3001)
+    with pytest.raises(measure.MeasureError):
+        powerup.peak_cycle_mean(time, np.full(time.shape, 0.6), powerup.PERIOD, 0, 40)
+
+
+def startup_table(cycles):
+    time = np.linspace(0, cycles * powerup.PERIOD, cycles * 100 + 1)
+    rise = np.clip((time - 20e-6) / 10e-6, 0, 1)
+    table = {"time": time, "v(vref)": 0.6 * rise, "i(vsupply)": np.full(time.shape, -60e-6),
+             "v(xtop.xa.demn)": 1e4 * time, "v(xtop.xa.demp)": 0.5 - 1e4 * time}
+    for name in ("m1", "m2", "m3", "tail"):
+        table[powerup.PROBES[name].lower()] = 1e-6 * rise
+    return table
+
+
+def test_short_run_figures_read_the_integrator_inputs_at_bias_start():
+    result, omitted = powerup.figures(startup_table(30), 1.2, 30)
+    # the tail crosses half its final current at 25 us
+    assert result["bias_start_us"] == pytest.approx(25.0, abs=1e-6)
+    assert result["inp_bias_start_v"] == pytest.approx(0.25, abs=1e-6)
+    assert result["inn_bias_start_v"] == pytest.approx(0.25, abs=1e-6)
+    assert set(result) == {"core_start_us", "bias_start_us", "inp_bias_start_v", "inn_bias_start_v"}
+    assert "vref_mv" in omitted and "vref_peak_mv" in omitted and "cal_word" in omitted
+
+
+def test_figures_fail_on_a_missing_integrator_probe():
+    table = startup_table(30)
+    del table["v(xtop.xa.demp)"]
+    with pytest.raises(measure.MeasureError):
+        powerup.figures(table, 1.2, 30)
+
+
+def test_vref_peak_is_the_highest_cycle_mean_of_run0():
+    table = startup_table(45)
+    time = table["time"]
+    table["v(vref)"] = table["v(vref)"] + 0.4 * ((time > 12 * powerup.PERIOD) & (time < 13 * powerup.PERIOD))
+    # a later peak, in CAL, must not count
+    table["v(vref)"] = table["v(vref)"] + 0.9 * ((time > 42 * powerup.PERIOD) & (time < 43 * powerup.PERIOD))
+    result, _ = powerup.figures(table, 1.2, 45)
+    assert result["vref_peak_mv"] == pytest.approx(1000.0, abs=5)
+
+
+def test_peak_cycle_mean_takes_a_record_that_starts_after_zero():
+    time = np.linspace(0, 40 * powerup.PERIOD, 40 * 200 + 1)
+    time[0] = 5e-11
+    value = np.where(time < powerup.PERIOD, 0.9, 0.6)
+    assert powerup.peak_cycle_mean(time, value, powerup.PERIOD, 0, 40) == pytest.approx(0.9, abs=2e-3)

@@ -45,3 +45,29 @@ def test_a_stalled_first_attempt_is_run_again(tmp_path, monkeypatch):
     count = tmp_path / "count"
     fake_ngspice(tmp_path, monkeypatch, f"echo x >> {count}; if [ $(wc -l < {count}) -lt 2 ]; then exec sleep 30; fi; echo done")
     assert "done" in spice.run("* deck\n", tmp_path / "run", "deck")
+
+
+def test_watch_is_called_while_running_and_at_the_end(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo one > progress.txt; sleep 0.5; echo two >> progress.txt")
+    monkeypatch.setattr(spice, "STALL_SECONDS", 60)
+    seen = []
+    folder = tmp_path / "run"
+
+    def watch():
+        path = folder / "progress.txt"
+        seen.append(path.read_text().split() if path.is_file() else [])
+
+    spice.run("* deck\n", folder, "deck", watch=watch)
+    assert ["one"] in seen
+    assert seen[-1] == ["one", "two"]
+
+
+def test_a_failing_watch_stops_the_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "exec sleep 30")
+    monkeypatch.setattr(spice, "STALL_SECONDS", 60)
+
+    def watch():
+        raise ValueError("garbled progress")
+
+    with pytest.raises(ValueError):
+        spice.run("* deck\n", tmp_path / "run", "deck", watch=watch)

@@ -36,6 +36,14 @@ regenerates with a time constant of about 15 ns. This keeps the transient solver
 kit's PSP model, which has no voltage limiting (doc/failures.md), and costs nothing at a 100 kHz
 clock.
 
+The integrator is referenced to VDD. Its input pair is PMOS with the tail at VDD, CM holds the
+non-inverting input to VDD and Ci runs from VG to the inverting input, so a supply step carries both
+inputs and VG with it and leaves the mirrors' VSG alone. The Gm5 outputs, which feed the integrator
+through the demodulator, sit at VR5, one core-mirror VSG below VDD. A catch on each output sources
+or sinks up to several uA once the output is more than about 60 mV off VR5, and gives at least 2 uA
+at 140 mV at every corner, because the supply ramp drags INP up through CM before anything conducts.
+Gm5 is about 20 nS, for a loop crossover near 8 kHz.
+
 ## Results
 
 Every figure below comes from schematic netlists (no block is drawn yet) and names the run that made

@@ -410,3 +410,64 @@ computed another checksum and the mismatch bench would have failed every sample 
 Fix. The checksum leaves out the comment and blank lines of the SPICE files, and a test checks that
 such a comment leaves it alone. A fresh clone under another path then passed the check, and so did
 the 30 samples of the CI run of commit d9764d4.
+
+## The integrator held VG against VSS, so a supply step moved VREF by up to 244 mV
+
+Cause. CM ran from the integrator's non-inverting input to VSS, so Ci held VG against VSS while the
+core mirrors set their current from VDD - VG. A 50 mV step in 1 us took the one-period mean of
+VREF to 433.9 mV at tt and to 847.1 mV at slow_cold (clean-clone CI run of commit 6539f2f).
+
+Fix. CM now runs from INP to VDD, and the integrator has a PMOS input pair with its tail at VDD,
+so the input common mode, INN and, through Ci, VG follow the supply. The tail keeps 96 mV or more
+above VDSAT with the input common mode 50 mV either side of VR5 at every corner (headroom bench).
+
+## Referenced to VDD, the integrator inputs started far apart and fought the start-up
+
+Cause. CM carries INP up with the supply ramp while nothing conducts, and INN rides VG, which the
+start-up pull-down holds low. At bias start INP read 1.61 V and INN 0.82 V at tt. The source-only
+Gm5 catch could not pull INP down, and with its 16:1 reference pair and a threshold at 75% of its
+tail it gave only 0.45 to 0.95 uA at 140 mV off VR5 at tt and 17 to 47 nA at fast_hot, where the
+NMOS threshold mirror runs high against the PMOS tail.
+
+Fix. The catch sinks as well as sources, its pairs are 4:1 with 2 um wide threshold devices at
+60% of the tail, and its output mirrors are 128:1. It now gives 2.7 to 6.8 uA at 140 mV off VR5
+at every corner and stays off within 60 mV of it (DC sweep of fsa_core with the bias cell).
+
+## The catch's source mirror kept sourcing for tens of cycles after it let go
+
+Cause. Once the excess stopped, the gate of the 128:1 PMOS mirror (0.6 pF) discharged only
+through its own diode, which carries no current, so the mirror's current decayed like 1/t. The
+Gm5 output common mode then drifted by 1 to 2 mV a cycle for 20 cycles, and VREF drifted with
+it by 0.5 mV at tt and 0.9 mV at fast_hot (25-cycle runs from the supply ramp, schematic).
+
+Fix. A 31 nA bleed (MPQG) pulls the mirror gate to VDD, and the threshold sink gives up the same
+31 nA. The common mode then settles within a few cycles and VREF holds within 0.01 mV from cycle 11
+at tt and cycle 14 at fast_hot in the same runs.
+
+## The Gm5 outputs came down from the catch at 3 mV a cycle
+
+Cause. The output common-mode feedback can only cut the PMOS sources, so the outputs were pulled
+down by the 14.5 nA of the Gm5 mirrors alone, 3 mV a cycle on the 40 pF of the integrator inputs.
+
+Fix. Two 62.5 nA sinks (MNB5A/B) hold the outputs, and the PMOS sources are 11:3 of the common-mode
+diode. Their mismatch lands before the demodulator, so it is chopped. The common-mode loop's
+crossover rose from 0.9 to 6 kHz with 89 degrees of margin (fsa_cmfb).
+
+## A stronger coarse path kept the loop in a limit cycle
+
+Cause. The coarse path's threshold was moved from 90% to 60% of its side's full-clip current
+and its output from half to the whole excess, to speed the slew. It then acted inside the loop's
+linear range, and VREF kept swinging by about 20 mV from cycle to cycle at tt and slow_cold
+(25-cycle runs from the supply ramp).
+
+Fix. The coarse path stays as it was: 110 nA threshold and half the excess.
+
+## A weaker start-up pull-down let the saturated integrator hold VG up at slow_cold
+
+Cause. MS1 was made 1u/2u to cut its leakage at fast_hot. While INP sat above INN after the ramp,
+the integrator sourced its full 0.5 uA into VG, and the weaker MS1 let VG settle 70 mV too high at
+slow_cold. The core stayed at half its current, and core_start read 78.9 us against the 100 us
+limit (full power-up, schematic).
+
+Fix. MS1 is 2u/1u again. Only the clamp MC is 1u/2u, which cut its current at the settled state of
+fast_hot from 53 nA to 3 nA (0.42% of the integrator's output current).
