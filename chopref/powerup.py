@@ -183,6 +183,7 @@ class Progress:
     def __init__(self, path, vcore, word_held=False, out=sys.stderr):
         self.path, self.vcore, self.word_held, self.out = Path(path), vcore, word_held, out
         self.offset = 0
+        self.last_moment = None
 
     def __call__(self):
         if not self.path.is_file():
@@ -194,8 +195,14 @@ class Progress:
         complete = text[:text.rfind("\n") + 1]
         self.offset += len(complete)
         for line in complete.splitlines():
-            if line.strip():
-                print(progress_line(line, self.vcore, self.word_held), file=self.out, flush=True)
+            if not line.strip():
+                continue
+            text = progress_line(line, self.vcore, self.word_held)
+            # A transient that stopped early still runs the later reports, all at its last time.
+            moment = line.split()[2]
+            if moment != self.last_moment:
+                print(text, file=self.out, flush=True)
+            self.last_moment = moment
 
 
 def column(table, name):

@@ -213,18 +213,20 @@ def build():
                        w_tri="0.5u", l_tri="16u", note="0.25 uA a side, +-0.25 uA of range")
     sheet.wire("CWV3", "V3")
 
-    sheet.section("Gm5: one Gm2 unit on V1, 13:2 NMOS mirrors to OUTP/OUTN (20 nS, loop crossover near 8 kHz)")
+    # CM and CI both integrate the Gm5 current, so the loop runs at twice the plan's Ci estimate.
+    # At 13:2 (20 nS) the loop rang at tt and fast_hot, at 13:1 slow_cold settled only by cycle 24.
+    sheet.section("Gm5: one Gm2 unit on V1, 18:2 NMOS mirrors to OUTP/OUTN (14 nS)")
     sheet.krummenacher("G5", "V1P", "V1N", "D5A", "D5B", note="0.15 uS a side", **unit)
-    sheet.nmos("MND5A", "D5A", "D5A", "VSS", "6.5u", "2u", 13, note="13 units")
-    sheet.nmos("MND5B", "D5B", "D5B", "VSS", "6.5u", "2u", 13, note="13 units")
-    sheet.nmos("MNO5A", "OUTP", "D5A", "VSS", "1u", "2u", 2, note="two units, 14.5 nA")
-    sheet.nmos("MNO5B", "OUTN", "D5B", "VSS", "1u", "2u", 2, note="two units, 14.5 nA")
-    # The sinks give the output common-mode feedback 77 nA a side to pull down with. The supply ramp
-    # leaves the outputs up to 80 mV above VR5 once the catch lets go, and with the mirrors' 14.5 nA
+    sheet.nmos("MND5A", "D5A", "D5A", "VSS", "9u", "2u", 18, note="18 units")
+    sheet.nmos("MND5B", "D5B", "D5B", "VSS", "9u", "2u", 18, note="18 units")
+    sheet.nmos("MNO5A", "OUTP", "D5A", "VSS", "1u", "2u", 2, note="two units, 10.5 nA")
+    sheet.nmos("MNO5B", "OUTN", "D5B", "VSS", "1u", "2u", 2, note="two units, 10.5 nA")
+    # The sinks give the output common-mode feedback 73 nA a side to pull down with. The supply ramp
+    # leaves the outputs up to 80 mV above VR5 once the catch lets go, and with the mirror currents
     # alone they came down at 3 mV a cycle while VREF drifted by 0.3 mV. Their mismatch is chopped.
     sheet.nmos("MNB5A", "OUTP", "IB", "VSS", "2u", "32u", note="62.5 nA bias sink")
     sheet.nmos("MNB5B", "OUTN", "IB", "VSS", "2u", "32u", note="62.5 nA bias sink")
-    sheet.pmos("MPO5A", "OUTP", "CM5", "VDD", "44u", "2u", 4, note="11:3 of MPCM5, 77 nA at 2/3 of the CMFB range")
+    sheet.pmos("MPO5A", "OUTP", "CM5", "VDD", "44u", "2u", 4, note="11:3 of MPCM5, 73 nA near 2/3 of the CMFB range")
     sheet.pmos("MPO5B", "OUTN", "CM5", "VDD", "44u", "2u", 4)
     sheet.pmos("MPCM5", "CM5", "CM5", "VDD", "12u", "2u", note="output common-mode diode")
     for side, node in (("A", "OUTP"), ("B", "OUTN")):

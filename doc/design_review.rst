@@ -218,3 +218,65 @@ and the item stands in ``signoff/pending`` until it exists.
        hold of 9.78 us for each of the ten decisions, with no runt, and neither passed half the
        supply outside CAL.
 
+   * - R23
+     - The integrator holds VG against VSS, so a 50 mV supply step in 1 us takes the one-period mean
+       of VREF to 433.9 mV at tt and 847.1 mV at slow_cold.
+     - serious
+     - CM from INP to VDD, PMOS input pair with its tail at VDD; supply_step prints vref_step_mv and
+       line_mv_per_v, project rows vref_step (at most 5 mV) and line_reg (at most 2 mV/V).
+     - supply_step (`signoff sim`, schematic, Gm5 at 18:2): vref_step_mv 0.664, 0.628 and 0.778,
+       line_mv_per_v 0.078, 0.212 and 1.33 at tt, slow_cold and fast_hot. Both rows met.
+   * - R24
+     - The coarse path moves VG a hundred times slower than planned at fast_hot, and the start-up
+       clamp MC may fight the integrator.
+     - moderate
+     - Find what holds VG back; clamp current under 1% of the integrator's output current.
+     - A 15-cycle run of the netlists of commit 6539f2f at fast_hot found the cause: after the ramp
+       the integrator's INN sat 200 mV above INP, no catch could sink it, the NMOS integrator sank
+       its full output current, and MC sourced 1.39 uA into VG, which held VREF at 925 mV. With the
+       two-sided catch fast_hot settles by cycle 15 in the held-word supply_step run. MC is 1u/2u: the headroom
+       bench reads clamp_na 0.04, 0.002 and 2.96 nA (0.008, 0.0005 and 0.42% of the integrator's
+       511, 413 and 706 nA) at tt, slow_cold and fast_hot.
+   * - R25
+     - CI has no room for the benches still to come (84 of 120 minutes for d9764d4).
+     - moderate
+     - Faster settling and held-word benches at 35 cycles.
+     - tempco and supply_step settle for 35 cycles. The clean-clone CI time and each bench's CPU are
+       in the README.
+   * - R26
+     - Referenced to VDD, INP starts near VDD and the op-amp fights the start-up through VG.
+     - serious
+     - Two-sided Gm5 output catch, at least 2 uA at 140 mV off VR5; the power-up prints INP and INN
+       at bias start.
+     - DC sweep of fsa_core with the bias cell: 5.4 to 8.6 uA at 140 mV off VR5 either way at every
+       corner, under 50 nA within 60 mV. The power-up prints inp_bias_start_v and inn_bias_start_v
+       (1.61 and 0.82 V at tt: the catch runs only once the bias does). The weak 1 um demodulator
+       switches held the integrator saturated for several cycles at slow_cold, so the demodulator
+       is its own cell (chopper_out) with 8 um switches (doc/failures.md).
+   * - R27
+     - Settling by cycle 20 is out of reach of a 3 kHz loop.
+     - serious
+     - Gm5 raised and the held-word benches settle for 35 cycles.
+     - With the Gm5 current into both CM and Ci the loop runs at twice the plan's estimate, so Gm5
+       is 14 nS (18:2 mirrors) rather than 20 nS, which rang (doc/failures.md). supply_step with 18:2
+       (`signoff sim`, schematic, 65 cycles) settled within 0.1 mV by cycle 13, 20 and 15 at tt,
+       slow_cold and fast_hot, and tempco at slow_cold by cycle 20, 18, 16, 18 and 19 at 0 to
+       100 C. The CI run's figures are in the README.
+   * - R28
+     - Once VG follows VDD, the ring figure reads what INP fails to follow, not the loop.
+     - moderate
+     - supply_step prints first_peak_mv beside ring_pct, and settle_ring_pct (at most 20%).
+     - With 18:2 (same runs): first_peak_mv 0.162, 0.144 and 0.192 mV, ring_pct 0.3, 0.5 and
+       10.6%, settle_ring_pct 13.4, 1.7 and 0.9% at tt, slow_cold and fast_hot. At 20 nS ring_pct
+       read 51.2% at fast_hot and settle_ring_pct 50.4% at tt.
+   * - R29
+     - The CI-time arithmetic counted elapsed time as CPU time.
+     - minor
+     - Each bench priced from its measured CPU-s.
+     - The README's CPU table gives CPU-s where the bench reads its children's CPU time.
+   * - R30
+     - An NMOS input pair loses its tail in CAL when the input common mode follows VDD down.
+     - minor
+     - PMOS input pair with its tail at VDD.
+     - Headroom bench: the tail MPT keeps 146, 130 and 186 mV above VDSAT at VR5, and 112, 96 and
+       151 mV with the common mode 50 mV above it, at tt, slow_cold and fast_hot.

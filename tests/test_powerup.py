@@ -174,6 +174,16 @@ def test_progress_prints_complete_lines_once(tmp_path):
     assert len(lines) == 2 and "cycle  20" in lines[1] and lines[1].endswith("CAL")
 
 
+def test_progress_skips_reports_after_the_transient_stopped(tmp_path):
+    path = tmp_path / "progress.txt"
+    out = io.StringIO()
+    path.write_text("progress 40 4.025e-4 0.6 1.2 0 1.2\nprogress 50 4.80206e-4 0.6 1.2 0 1.2\n"
+                    "progress 60 4.80206e-4 0.6 1.2 0 1.2\nprogress 70 4.80206e-4 0.6 1.2 0 1.2\n")
+    powerup.Progress(path, 1.2, out=out)()
+    lines = out.getvalue().splitlines()
+    assert len(lines) == 2 and "cycle  50" in lines[1] and "480.21 us" in lines[1]
+
+
 def test_value_at_interpolates_and_fails_outside_the_record():
     time = np.array([0.0, 1e-6, 2e-6])
     value = np.array([0.0, 0.4, 1.2])

@@ -42,7 +42,9 @@ inputs and VG with it and leaves the mirrors' VSG alone. The Gm5 outputs, which 
 through the demodulator, sit at VR5, one core-mirror VSG below VDD. A catch on each output sources
 or sinks up to several uA once the output is more than about 60 mV off VR5, and gives at least 2 uA
 at 140 mV at every corner, because the supply ramp drags INP up through CM before anything conducts.
-Gm5 is about 20 nS, for a loop crossover near 8 kHz.
+Gm5 is about 14 nS (18:2 mirrors). Its current flows into both integrator inputs, and with CM equal
+to Ci both halves move VG, so the loop runs at twice the gain of a single Ci. At 20 nS it rang after
+the clip and after a supply step (doc/failures.md).
 
 ## Results
 

@@ -471,3 +471,61 @@ limit (full power-up, schematic).
 
 Fix. MS1 is 2u/1u again. Only the clamp MC is 1u/2u, which cut its current at the settled state of
 fast_hot from 53 nA to 3 nA (0.42% of the integrator's output current).
+
+## VREF stayed at 925 mV for cycles at fast_hot
+
+Cause. In a 15-cycle run of the netlists of commit 6539f2f at fast_hot, the integrator's INN sat
+200 mV above INP after the supply ramp. Nothing could sink the Gm5 outputs back, the NMOS
+integrator sank its full output current, and the start-up clamp MC, then 8u/1u, sourced 1.39 uA
+into VG, which held VREF at 925 mV. This was what the plan's coarse-slew figure had been reading.
+
+Fix. The two-sided Gm5 output catch brings both inputs to VR5 from the ramp on, and MC is 1u/2u.
+Held-word runs at fast_hot settle by cycle 12, and the clamp carries 2.96 nA at the settled state
+(headroom bench).
+
+## The demodulator's 1 um switches kept the integrator saturated at slow_cold
+
+Cause. The demodulator after the FSA used the chopper cell, whose 1 um switches were sized for the
+core's taps. With them the integrator stayed saturated for several cycles longer at slow_cold than
+with 8 um switches in the same place (runs from the supply ramp, schematic); the switches' drive of
+the Gm5 inputs at slow_cold was the part that differed.
+
+Fix. The demodulator is its own cell, chopper_out, with 8 um switches; the input chopper keeps
+its 1 um switches.
+
+## The loop rang with Gm5 at 20 nS
+
+Cause. The plan sized Gm5 for a crossover near 8 kHz from a loop gain of 50 Gm5/(s Ci). The Gm5
+current flows into both integrator inputs, and with CM equal to Ci both halves move VG, so the loop
+ran at twice that. An .ac of the integrator at tt, with a current pushed into INP and the same pulled
+from INN, reads VG = 2 i/(s Ci) to within 1% up to 10 kHz. With Gm5 at 20 nS (13:2 mirrors) the one-period VREF overshot its final
+value by 50.4% of its distance when V1 left its clip at tt and 41.5% at slow_cold, and after the
+50 mV supply step VDD - VG overshot by 51.2% of its first peak at fast_hot (supply_step at 65
+cycles, schematic).
+
+Fix. Three other ratios were run through supply_step at the corners with everything else the same.
+At 13:1 (10 nS) every ring figure fell below 3%, but slow_cold settled only by cycle 24 and the
+line regulation at fast_hot rose to 1.88 mV/V. At 16:2 (16 nS) fast_hot still rang by 22.3% and tt
+settled with 18.6%. At 18:2 (14 nS) the ring figures are 0.3, 0.5 and 10.6% and the settling ones
+13.4, 1.7 and 0.9% at tt, slow_cold and fast_hot, and slow_cold settles by cycle 20 (16 to 20 in
+tempco over 0 to 100 C), so Gm5 is 18:2. Tying the servo capacitor CSA to VCM instead of VSS, so
+that V3 starts near its balance, did not settle slow_cold any sooner and raised the settling
+overshoot at tt to 20.2%, so CSA stays on VSS.
+
+## The typical power-up stops at a 37 ns maximum step at a td decision
+
+Cause, as far as found. `make robust` on the present netlists stopped at 480.206 us, the td decision
+of cycle 48 in CAL, with 'timestep too small'. The netlists of commit 6539f2f, with the old
+integrator and Gm5 stage, stop at the same instant, so the hazard lies in the clock path. The
+solver's steps had grown to 24 ns ahead of the decision, and the next step crossed the fall of the
+td comparator's output RO and the switching of the gates that drive TRK. That Newton solve failed
+and no shorter step recovered. A breakpoint 5 or 10 ns after the last good point let the same deck
+through, so the state reached was sound. The clock generator alone with its bias (60 periods) and
+clock_stress at 30, 37 and 45 ns with supply ripple went through, so no short deck reproduces it.
+
+Not fixed. A 2 fF wire estimate on the comparator's tail node TT let tt through at 37 ns, but
+slow_cold then stopped at 720.221 us at the td decision of cycle 72, where the netlists without it
+ran through. A 6 fF MIM on TT let both through, and was not run further. Both change the step
+pattern ahead of the decision rather than the edge itself, so neither is taken. A comparator output
+that switches over several steps at any step size is the fix to try. The item stands in
+signoff/pending (robust_step).
