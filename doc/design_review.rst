@@ -241,8 +241,9 @@ and the item stands in ``signoff/pending`` until it exists.
      - CI has no room for the benches still to come (84 of 120 minutes for d9764d4).
      - moderate
      - Faster settling and held-word benches at 35 cycles.
-     - tempco and supply_step settle for 35 cycles. The clean-clone CI time and each bench's CPU are
-       in the README.
+     - tempco and supply_step settle for 35 cycles. The clean-clone CI run of commit 557098a took 74
+       minutes on 8 cores (84 for d9764d4); tempco fell from about 4000 to 2260 CPU-s a corner and
+       supply_step from about 1100 to 760 CPU-s a corner. Each bench's CPU is in the README.
    * - R26
      - Referenced to VDD, INP starts near VDD and the op-amp fights the start-up through VG.
      - serious

@@ -49,79 +49,90 @@ the clip and after a supply step (doc/failures.md).
 ## Results
 
 Every figure below comes from schematic netlists (no block is drawn yet) and names the run that made
-it. The rows are those of signoff/ullchopref.limits.toml. Rows that are not met or not yet measured
+it. The rows are those of signoff/ullchopref.limits.toml and the project rows of
+signoff/ullchopref.toml. Rows that are not met or not yet measured
 are listed in signoff/pending with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| vref_typ (mV) | 594 to 606 | 600.04 | | | powerup |
-| vref_corners (mV) | 585 to 615 | 600.04 | 602.70 | 597.11 | powerup |
-| chop_ripple (mVpp) | at most 1 | 0.012 | 0.009 | 0.011 | powerup |
-| settle (cycles) | at most 120 | 18 | 10 | 35 | powerup |
+| vref_typ (mV) | 594 to 606 | 599.99 | | | powerup |
+| vref_corners (mV) | 585 to 615 | 599.99 | 602.67 | 597.40 | powerup |
+| chop_ripple (mVpp) | at most 1 | 0.046 | 0.037 | 0.075 | powerup |
+| settle (cycles) | at most 120 | 6 | 13 | 10 | powerup |
 | fsa_peak (f0 over fchop at the calibrated word) | 0.9 to 1.1 | 0.995 | 0.979 | 1.013 | powerup |
 | calibrated word, CAL_ERR, READY cycle | | 01100, 0, 120 | 01000, 0, 120 | 10000, 0, 120 | powerup |
-| core_start (us) | at most 100 | 5.74 | 6.67 | 4.86 | powerup |
-| bias_start (us) | at most 100 | 8.96 | 10.13 | 7.96 | powerup |
-| idd (uA) | at most 100 | 62.50 | 52.56 | 81.05 | powerup |
-| vref_sigma (mV) | at most 3.0 | 2.00 | | | mismatch |
-| tc_box (ppm/C) | at most 80 | 6.49 | 16.07 | 17.17 | tempco |
-| loop_ring (%) | at most 20 | 0.002 | 0.007 | 0.023 | supply_step |
+| core_start (us) | at most 100 | 5.77 | 6.70 | 8.29 | powerup |
+| bias_start (us) | at most 100 | 8.98 | 10.16 | 7.98 | powerup |
+| idd (uA) | at most 100 | 63.69 | 53.55 | 82.64 | powerup |
+| vref_sigma (mV) | at most 3.0 | 2.10 | | | mismatch |
+| tc_box (ppm/C) | at most 80 | 3.79 | 17.39 | 11.11 | tempco |
+| loop_ring (%) | at most 20 | 0.26 | 0.50 | 10.58 | supply_step |
+| vref_step (mV, project row) | at most 5 | 0.664 | 0.628 | 0.778 | supply_step |
+| line_reg (mV/V, project row) | at most 2 | 0.078 | 0.212 | 1.330 | supply_step |
+| settle_ring (%, project row) | at most 20 | 13.38 | 1.73 | 0.95 | supply_step |
 | fsa_gain (dB) | at least 40 | 46.47 | 46.45 | 45.93 | fsa_ac |
 | fsa_hand (%) | at most 20 | 2.10 | 1.84 | 4.10 | fsa_ac |
 | cmfb_pm (deg) | at least 60 | 74.8 | 77.0 | 73.1 | fsa_cmfb |
-| integrator_pm (deg) | at least 60 | 84.0 | 83.4 | 108.7 | integrator_ac |
+| integrator_pm (deg) | at least 60 | 85.9 | 85.5 | 96.0 | integrator_ac |
 | noise (uVrms, stretch) | at most 10 | 10.87 | 11.31 | 10.39 | noise |
 
-Every figure in the table comes from the clean-clone CI run of commit d9764d4 at the CI settings of
-the whole-circuit benches (gear, reltol 1e-3, KLU, 15 ns maximum step), and the `signoff sim` runs
-of the same netlists made beforehand gave the same values where they ran. The noise figure is the .noise estimate
+Every figure in the table comes from the clean-clone CI run of commit 557098a at the CI settings of
+the whole-circuit benches (gear, reltol 1e-3, KLU, 15 ns maximum step). The `signoff sim` runs of
+the same netlists made beforehand gave the same values where they ran. The noise figure is the .noise estimate
 of the noise bench with a noiseless bench amplifier in place of the chopped loop. It misses its
 stretch target because of the 1/f noise of the core mirrors M2, M3 and M1, which the chopper does not
 reach.
 
-doc/powerup_tt.png, doc/powerup_slow_cold.png and doc/powerup_fast_hot.png plot the three power-ups.
-At tt the over-current clamp holds VREF near 1.0 V while the Gm5 outputs reach their common mode, V1
-clips while the coarse path brings VG up, and VREF settles by cycle 18. In CAL V1 swings about
-150 mV either way, the first SAR pass searches 16, 8, 12, 14, 13 and the second 16, 8, 12, 10, 11,
-and the rounded mean leaves the word at 12. At slow_cold VREF settles by cycle 10 and the word is 8.
-At fast_hot the start is slow: VREF stays near 925 mV through cycle 10 with V1 clipped, and settles
-by cycle 35 (signoff/pending, coarse_slew). Both passes there put the zero crossing at td between
-words 15 and 16, and the rounded mean is 16. In every deciding cycle at slow_cold and fast_hot the
-comparator clock gave one pulse and TRK one hold, with no runt.
+doc/powerup_tt.png, doc/powerup_slow_cold.png and doc/powerup_fast_hot.png plot the three power-ups
+of that run. The power-up prints INP and INN of the integrator at bias start (1.60 and 0.86 V at tt,
+1.61 and 0.71 V at slow_cold, 1.49 and 1.07 V at fast_hot) and the peak of VREF's cycle means during
+start-up: 711.5 mV at tt, 603.3 mV at slow_cold and 983.2 mV at fast_hot. At tt V1 clips for three
+cycles while the catch and the coarse path bring the Gm5 outputs and VG to their levels, and VREF
+is within 0.5% of its final mean from cycle 6. In CAL V1 swings about 150 mV either way, the first SAR pass searches 16, 8, 12,
+14, 13 and the second 16, 8, 12, 10, 11, and the rounded mean leaves the word at 12. At slow_cold
+VREF comes up from below and is within 0.5% from cycle 13, and the word is 8. At fast_hot VREF starts high
+and is within 0.5% from cycle 10, and the rounded mean of the two passes is 16.
 
 fsa_peak is taken from an .ac of fsa_core at the calibrated word with the bias cell in place,
 because the bias current sets gm4 and so f0, and it runs from 0.82 uA at slow_cold to 1.36 uA at
 fast_hot. The fsa_ac block bench biases the core from an ideal 1 uA, so its f0_ratio figures differ
-from the power-up's at the same word (doc/failures.md).
+from the power-up's at the same word (doc/failures.md). fsa_ac also prints Gm5 at fchop: 14.5, 15.4
+and 13.0 nS at tt, slow_cold and fast_hot (`signoff sim`, same netlists).
 
 The mismatch bench starts each sample from the settled typical state that `make settled` writes
 (benches/settled_tt.ic, generated, with the checksum of the netlists it came from). It holds word
-10000 and averages VREF over periods 30 to 40. In the CI run the 30 samples gave 2.00 mV about a
-mean of 600.18 mV (VREF from 595.73 to 603.28 mV), with every drift between periods 20 to 30 and 30 to
-40 below 0.03 mV, which shows that 40 periods suffice. The DC of V2 ranged from -60.1 to +33.7 mV,
-against -0.95 mV without mismatch (design review R4), and a run with the MOS mismatch alone gave
--14.3 mV, so it comes mostly from the MOS.
+10000 and averages VREF over periods 30 to 40. In the CI run the 30 samples gave 2.10 mV about a
+mean of 600.13 mV (VREF from 595.42 to 603.75 mV), with every drift between periods 20 to 30 and 30 to
+40 below 0.021 mV, which shows that 40 periods suffice. The DC of V2 ranged from -51.6 to +33.7 mV,
+against -0.95 mV without mismatch (design review R4). An earlier run with the MOS mismatch alone
+gave -14.3 mV, so it comes mostly from the MOS.
 
 tempco runs the whole circuit from the discharged state with word 10000 held at 0, 25, 50, 75 and
-100 C for 65 cycles each and averages VREF over the last 10. At tt VREF read 599.86, 600.02, 600.02,
-599.84 and 599.63 mV and at slow_cold 602.69, 603.12, 603.40, 603.52 and 603.66 mV at the five
-temperatures, and at fast_hot 598.12, 598.12, 597.93, 597.56 and 597.10 mV. VREF settled by cycle 40
-at tt and 100 C and by cycle 49 at slow_cold and 100 C, one cycle inside the bench's own check,
-which fails a run that moves by more than 0.1 mV after cycle 50 (signoff/pending, coarse_slew).
-supply_step settles the loop for 65 cycles with the word held, steps the supply by 50 mV (down at
-1.8 V, toward 1.8 V at 1.62 and 1.98 V) and reads the overshoot of VDD - VG past its final value.
-VDD - VG returns without crossing its final value at every corner, so ring_pct stays below 0.03%.
-The step itself moves VREF far: VDD - VG takes most of the step, because the integrator holds VG
-against VSS, so a 50 mV step at tt took VREF to about 436 mV before the loop brought it back within
-0.1 mV in about 12 cycles. No row judges that excursion, and it is the first thing a supply-
-referenced integrator would improve.
+100 C for 35 cycles each and averages VREF over the last 10. At tt VREF read 599.83, 599.99, 600.00,
+599.86 and 599.77 mV, at slow_cold 602.68, 603.10, 603.37, 603.51 and 603.73 mV, and at fast_hot
+598.07, 598.06, 597.91, 597.63 and 597.40 mV at the five temperatures. VREF stayed within 0.1 mV of
+its final mean from cycle 11, 13, 14, 17 and 19 at tt, 20, 18, 16, 18 and 19 at slow_cold and 10, 11,
+12, 13 and 15 at fast_hot. The bench fails a run that moves later than cycle 20, so slow_cold at 0 C
+settles exactly at the bench's limit.
+
+supply_step settles the loop for 35 cycles with the word held, steps the supply by 50 mV in 1 us
+(down at 1.8 V, toward 1.8 V at 1.62 and 1.98 V) and records 30 cycles more. The integrator carries
+VG with the supply, so the one-period mean of VREF moved by only 0.66, 0.63 and 0.78 mV at tt,
+slow_cold and fast_hot, against 166 mV at tt when the integrator held VG against VSS (design review
+R23). The settled line regulation is 0.08, 0.21 and 1.33 mV/V. VDD - VG first moves by 0.162, 0.144
+and 0.192 mV, and ring_pct is the overshoot past its final value as a share of that first peak. In
+the same runs' settling from the discharged circuit V1 leaves its clip in cycle 4, 11 and 7, and the
+one-period VREF then overshoots its final value by 13.4, 1.7 and 0.9% of its distance at that moment
+(3.0 mV from 22.7 mV at tt).
 
 The design review's runs of this part were made outside CI on the schematic and are in
 doc/design_review.rst: the power-up entering CAL with a 20 mV tap error calibrated the same word
 (R4), the start-up releasing at half current settled by cycle 19 (R7), and the headroom bench finds
 two tails at slow_cold below the plan's 50 mV margin (R5, signoff/pending).
 
-The other benches printed these figures (schematic, `signoff sim`, outside CI, `make corners`):
+The other benches printed these figures (schematic, `signoff sim`, outside CI). clockgen_td and
+comparator_os are the `make corners` runs of commit d9764d4, and the bias cell, clock path, comparator
+and level shifters have not changed since. headroom ran on the netlists of commit 557098a.
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
@@ -130,26 +141,34 @@ The other benches printed these figures (schematic, `signoff sim`, outside CI, `
 | nonoverlap_ns (chopper phases) | 61.2 | 79.0 | 57.0 | clockgen_td |
 | cmpck_after_fall_ns (falling edge to CMPCK) | 12.2 | 15.9 | 11.3 | clockgen_td |
 | vos_mv (comparator offset, no mismatch) | below 0.001 | below 0.001 | below 0.001 | comparator_os |
-| headroom_mv (least VDS - VDSAT, core and FSA) | 52.4 | 25.3 | 52.3 | headroom |
-| integrator_headroom_mv | 269.9 | 40.8 | 286.4 | headroom |
+| headroom_mv (least VDS - VDSAT, core and FSA) | 56.9 | 25.3 | 52.3 | headroom |
+| integrator_headroom_mv (input pair tail, CM at VR5) | 146.3 | 129.9 | 185.5 | headroom |
+| the same with the input CM 50 mV above and below | 112.0, 180.7 | 95.9, 164.1 | 151.3, 219.8 | headroom |
+| clamp_na (start-up clamp at the settled state) | 0.039 | 0.002 | 2.96 | headroom |
+| clamp share of the integrator's 511, 413 and 706 nA output current (%) | 0.008 | 0.0005 | 0.42 | headroom |
 
 `make crossings` ran the block benches at four crossings of the ranges that the specification
 allows (signoff/crossings.toml): ss at 0 C and 1.98 V, ff at 100 C and 1.62 V, ff with wcs passives
-at 100 C and 1.98 V, and ss with bcs passives at 0 C and 1.62 V. Every bench ran. fsa_gain stayed
-between 45.83 and 46.43 dB, cmfb_pm between 73.4 and 76.9 degrees, integrator_pm between 83.4 and
-107.9 degrees, td between 213.9 and 220.1 ns, and the comparator offset below 0.006 mV. ramp_start
-(30 us from the supply ramp) and clock_stress (20 periods of the clock path) went through at all
-four. Two figures leave the plan's margins there: the V1 common mode of fsa_cmfb reads 0.454 V at ss,
-0 C and 1.98 V and V2's reads 0.427 V with ff and wcs passives, against the 0.42 V that the plan
-keeps for the PMOS Krummenacher inputs, while their loops keep 73 degrees or more. With the bias
-cell in place fsa_core tunes from 1.21 to 0.56 fchop with ff and wcs passives and from 1.61 to 0.81
-fchop with ss and bcs passives, so fchop stays inside the tuning range at both.
+at 100 C and 1.98 V, and ss with bcs passives at 0 C and 1.62 V. These runs were made before the
+integrator was referenced to VDD and Gm5 was changed, and have not been repeated. Every bench ran.
+fsa_gain stayed between 45.83 and 46.43 dB, cmfb_pm between 73.4 and 76.9 degrees, integrator_pm
+between 83.4 and 107.9 degrees (the NMOS integrator then), td between 213.9 and 220.1 ns, and the
+comparator offset below 0.006 mV. ramp_start (30 us from the supply ramp) and clock_stress (20
+periods of the clock path) went through at all four. Two figures leave the plan's margins there: the
+V1 common mode of fsa_cmfb reads 0.454 V at ss, 0 C and 1.98 V and V2's reads 0.427 V with ff and wcs
+passives, against the 0.42 V that the plan keeps for the PMOS Krummenacher inputs, while their loops
+keep 73 degrees or more. With the bias cell in place fsa_core tunes from 1.21 to 0.56 fchop with ff
+and wcs passives and from 1.61 to 0.81 fchop with ss and bcs passives, so fchop stays inside the
+tuning range at both.
 
-`make robust` ran the tt power-up of commit adb7563 again (outside CI), before the Gm5 catch and td
-path changes, and has not been repeated on the present netlists. At a 37 ns maximum step it went
-through in 1256 s (7.6 s a cycle in RUN) with VREF at 600.058 mV and the same word 01100, and at
-reltol 1e-4 in 2898 s with VREF at 600.055 mV and the same word, so reltol 1e-3 moved the mean VREF
-by 0.003 mV.
+`make robust` ran once on the netlists of commit 557098a, outside CI. Its first run, the tt
+power-up at a 37 ns maximum step, stopped with 'timestep too small' at 480.206 us, the td decision
+of cycle 48, and make ended there (signoff/pending, robust_step; doc/failures.md). The netlists of
+commit 6539f2f stop at the same instant. The remaining commands of the target were then run one by
+one. The tt power-up at reltol 1e-4 went through in 3776 s with VREF at 599.994 mV, word 01100,
+CAL_ERR 0 and READY in cycle 120, the same as at the CI setting (599.994 mV). ramp_start at tt ended
+with VREF at 682.9 mV and VG at 912.9 mV after 30 us, and clock_stress ran its 20 periods at tt,
+slow_cold and fast_hot.
 
 ## Using it
 
@@ -160,7 +179,7 @@ items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage` (about 30 minutes on one core) |
+| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage`, with a line every 10 cycles on the terminal that gives the cycle, VREF and the state (RUN0, CAL, RUN) while it runs (about 25 minutes on one core) |
 | `make test` | the pytest tests, then `signoff run` on both configurations (the CI job) |
 | `make corners` | `signoff run` on both configurations, then clockgen_td, comparator_os and headroom at the three corners through `signoff sim` |
 | `make settled` | the 60-cycle typical power-up with the word held that writes benches/settled_tt.ic, the start of the mismatch bench; run it and commit the include after any change to a cell, the top or the logic |
@@ -178,20 +197,22 @@ ngspice's d_cosim with Icarus.
 
 Each run uses one ngspice thread. This ngspice build's `rusage` reports elapsed time, which is the
 CPU time of a run only on a core of its own, so the command benches also read their children's CPU
-time from the operating system where they can. The clean-clone CI run of commit d9764d4 took
-84 minutes on 8 cores (574 CPU-minutes), with up to 20 simulations at once.
+time from the operating system where they can. The clean-clone CI run of commit 557098a took
+74 minutes (4447 s) on 8 cores, about 494 CPU-minutes with the power-ups counted at their elapsed
+time, with up to 20 simulations at once. `make robust` ran on one more core during part of it.
 
 | Bench | Runs | Cost in the CI run |
 |---|---|---|
-| powerup | 3 | 1866, 1842 and 1866 s elapsed at tt, slow_cold and fast_hot (10.7 s a cycle over cycles 100 to 150) |
-| mismatch | 30 | 411 to 495 CPU-s a sample for 40 periods, 13631 CPU-s in all |
-| tempco | 3 x 5 | 4032, 3977 and 4056 CPU-s for the five temperatures of tt, slow_cold and fast_hot, run side by side |
-| supply_step | 3 | 1111, 1094 and 1071 CPU-s for 95 cycles at tt, slow_cold and fast_hot |
-| fsa_ac, fsa_cmfb, integrator_ac, noise | 3 each | 41, 216 and 41 s (fsa_ac), 66, 485 and 59 s (fsa_cmfb), 4 s or less (integrator_ac, noise) at tt, slow_cold and fast_hot, elapsed on the loaded machine |
+| powerup | 3 | 1889, 1911 and 1841 s elapsed at tt, slow_cold and fast_hot (12.8, 13.2 and 12.7 s a cycle over cycles 100 to 150 on the loaded machine; 10.0 to 10.2 s a cycle in `signoff sim` runs of the same netlists with five runs on 8 cores) |
+| mismatch | 30 | 411 to 535 CPU-s a sample for 40 periods, 13827 CPU-s in all |
+| tempco | 3 x 5 | 2258, 2251 and 2284 CPU-s for the five temperatures of tt, slow_cold and fast_hot at 35 cycles each, run side by side |
+| supply_step | 3 | 766, 758 and 746 CPU-s for 65 cycles at tt, slow_cold and fast_hot |
+| fsa_ac, fsa_cmfb, integrator_ac, noise | 3 each | 46, 256 and 46 s (fsa_ac), 59, 541 and 69 s (fsa_cmfb), 8 s or less (integrator_ac, noise) at tt, slow_cold and fast_hot, elapsed on the loaded machine |
+| faults | 1 | 96 s |
 
 The plan allows 6 CPU-s a period and 20 CPU-minutes for a 150-cycle power-up. Both are missed, and
 signoff/pending records three attempts: a 37 ns maximum step (7.6 s a cycle at tt, the run of
-commit adb7563), a 40 ns step with the word held (8.7 s a cycle over 30 cycles from the supply ramp
+commit adb7563, which the present netlists no longer pass, signoff/pending robust_step), a 40 ns step with the word held (8.7 s a cycle over 30 cycles from the supply ramp
 at tt, no failed Newton solve), and a 100 ns step, which stopped in the supply ramp at 4.36 us when
 the core came alive at VDD = 0.78 V. At 40 ns a RUN cycle at tt takes 427 steps: 220 in the 200 ns
 after the two clock edges, where the phases, switch drivers and shifters switch, and 207 at the
