@@ -78,20 +78,21 @@ are listed in signoff/pending with their reason.
 
 Every figure in the table comes from the clean-clone CI run of commit 557098a at the CI settings of
 the whole-circuit benches (gear, reltol 1e-3, KLU, 15 ns maximum step). The `signoff sim` runs of
-the same netlists made beforehand gave the same values where they ran. The noise figure is the .noise estimate
-of the noise bench with a noiseless bench amplifier in place of the chopped loop. It misses its
-stretch target because of the 1/f noise of the core mirrors M2, M3 and M1, which the chopper does not
-reach.
+the same netlists made beforehand gave the same values where they ran. The noise figure is the
+.noise estimate of the noise bench with a noiseless bench amplifier in place of the chopped loop. It
+misses its stretch target because of the 1/f noise of the core mirrors M2, M3 and M1, which the
+chopper does not reach.
 
 doc/powerup_tt.png, doc/powerup_slow_cold.png and doc/powerup_fast_hot.png plot the three power-ups
 of that run. The power-up prints INP and INN of the integrator at bias start (1.60 and 0.86 V at tt,
 1.61 and 0.71 V at slow_cold, 1.49 and 1.07 V at fast_hot) and the peak of VREF's cycle means during
 start-up: 711.5 mV at tt, 603.3 mV at slow_cold and 983.2 mV at fast_hot. At tt V1 clips for three
-cycles while the catch and the coarse path bring the Gm5 outputs and VG to their levels, and VREF
-is within 0.5% of its final mean from cycle 6. In CAL V1 swings about 150 mV either way, the first SAR pass searches 16, 8, 12,
-14, 13 and the second 16, 8, 12, 10, 11, and the rounded mean leaves the word at 12. At slow_cold
-VREF comes up from below and is within 0.5% from cycle 13, and the word is 8. At fast_hot VREF starts high
-and is within 0.5% from cycle 10, and the rounded mean of the two passes is 16.
+cycles while the catch and the coarse path bring the Gm5 outputs and VG to their levels, and VREF is
+within 0.5% of its final mean from cycle 6. In CAL V1 swings about 150 mV either way, the first SAR
+pass searches 16, 8, 12, 14, 13 and the second 16, 8, 12, 10, 11, and the rounded mean leaves the
+word at 12. At slow_cold VREF comes up from below and is within 0.5% from cycle 13, and the word is
+8. At fast_hot VREF starts high and is within 0.5% from cycle 10, and the rounded mean of the two
+passes is 16.
 
 fsa_peak is taken from an .ac of fsa_core at the calibrated word with the bias cell in place,
 because the bias current sets gm4 and so f0, and it runs from 0.82 uA at slow_cold to 1.36 uA at
@@ -211,14 +212,15 @@ time, with up to 20 simulations at once. `make robust` ran on one more core duri
 | faults | 1 | 96 s |
 
 The plan allows 6 CPU-s a period and 20 CPU-minutes for a 150-cycle power-up. Both are missed, and
-signoff/pending records three attempts: a 37 ns maximum step (7.6 s a cycle at tt, the run of
-commit adb7563, which the present netlists no longer pass, signoff/pending robust_step), a 40 ns step with the word held (8.7 s a cycle over 30 cycles from the supply ramp
-at tt, no failed Newton solve), and a 100 ns step, which stopped in the supply ramp at 4.36 us when
-the core came alive at VDD = 0.78 V. At 40 ns a RUN cycle at tt takes 427 steps: 220 in the 200 ns
-after the two clock edges, where the phases, switch drivers and shifters switch, and 207 at the
-maximum step. Each step costs about 3.5 Newton iterations of 4.8 ms, 81% of it in device load (about
-670 PSP devices and 256 HBT instances), so 6 s a period needs fewer than about 360 steps a period,
-which the clock edges alone nearly use up.
+signoff/pending records three attempts: a 37 ns maximum step (7.6 s a cycle at tt, the run of commit
+adb7563, which the present netlists no longer pass, signoff/pending robust_step), a 40 ns step with
+the word held (8.7 s a cycle over 30 cycles from the supply ramp at tt, no failed Newton solve), and
+a 100 ns step, which stopped in the supply ramp at 4.36 us when the core came alive at VDD = 0.78 V.
+At 40 ns a RUN cycle at tt takes 427 steps: 220 in the 200 ns after the two clock edges, where the
+phases, switch drivers and shifters switch, and 207 at the maximum step. Each step costs about 3.5
+Newton iterations of 4.8 ms, 81% of it in device load (about 670 PSP devices and 256 HBT instances),
+so 6 s a period needs fewer than about 360 steps a period, which the clock edges alone nearly use
+up.
 
 ## Documents
 
