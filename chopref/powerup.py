@@ -174,7 +174,10 @@ def progress_line(line, vcore, word_held=False):
     except ValueError as exc:
         raise measure.MeasureError(f"garbled progress line: {line!r}") from exc
     state = progress_state(hold, ready, held_max, vcore, word_held)
-    return f"powerup: cycle {cycle:3d} at {1e6 * moment:7.2f} us, VREF {1e3 * vref:8.3f} mV, {state}"
+    # The cycle comes from the time, since a transient that stopped early reports its last time for
+    # every later cycle.
+    reached = min(cycle, int(moment / PERIOD))
+    return f"powerup: cycle {reached:3d} at {1e6 * moment:7.2f} us, VREF {1e3 * vref:8.3f} mV, {state}"
 
 
 class Progress:
@@ -198,7 +201,6 @@ class Progress:
             if not line.strip():
                 continue
             text = progress_line(line, self.vcore, self.word_held)
-            # A transient that stopped early still runs the later reports, all at its last time.
             moment = line.split()[2]
             if moment != self.last_moment:
                 print(text, file=self.out, flush=True)

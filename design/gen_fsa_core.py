@@ -213,8 +213,8 @@ def build():
                        w_tri="0.5u", l_tri="16u", note="0.25 uA a side, +-0.25 uA of range")
     sheet.wire("CWV3", "V3")
 
-    # CM and CI both integrate the Gm5 current, so the loop runs at twice the plan's Ci estimate.
-    # At 13:2 (20 nS) the loop rang at tt and fast_hot, at 13:1 slow_cold settled only by cycle 24.
+    # The Gm5 current charges both CM and CI, so VG moves by 2 i/(s CI). At 13:2 (20 nS) the loop
+    # rang at tt and fast_hot, and at 13:1 slow_cold settled only by cycle 24.
     sheet.section("Gm5: one Gm2 unit on V1, 18:2 NMOS mirrors to OUTP/OUTN (14 nS)")
     sheet.krummenacher("G5", "V1P", "V1N", "D5A", "D5B", note="0.15 uS a side", **unit)
     sheet.nmos("MND5A", "D5A", "D5A", "VSS", "9u", "2u", 18, note="18 units")

@@ -224,7 +224,7 @@ and the item stands in ``signoff/pending`` until it exists.
      - serious
      - CM from INP to VDD, PMOS input pair with its tail at VDD; supply_step prints vref_step_mv and
        line_mv_per_v, project rows vref_step (at most 5 mV) and line_reg (at most 2 mV/V).
-     - supply_step (`signoff sim`, schematic, Gm5 at 18:2): vref_step_mv 0.664, 0.628 and 0.778,
+     - supply_step (`signoff sim`, schematic, netlists of commit 557098a): vref_step_mv 0.664, 0.628 and 0.778,
        line_mv_per_v 0.078, 0.212 and 1.33 at tt, slow_cold and fast_hot. Both rows met.
    * - R24
      - The coarse path moves VG a hundred times slower than planned at fast_hot, and the start-up
@@ -235,7 +235,7 @@ and the item stands in ``signoff/pending`` until it exists.
        the integrator's INN sat 200 mV above INP, no catch could sink it, the NMOS integrator sank
        its full output current, and MC sourced 1.39 uA into VG, which held VREF at 925 mV. With the
        two-sided catch fast_hot settles by cycle 15 in the held-word supply_step run. MC is 1u/2u: the headroom
-       bench reads clamp_na 0.04, 0.002 and 2.96 nA (0.008, 0.0005 and 0.42% of the integrator's
+       bench (netlists of commit 557098a) reads clamp_na 0.04, 0.002 and 2.96 nA (0.008, 0.0005 and 0.42% of the integrator's
        511, 413 and 706 nA) at tt, slow_cold and fast_hot.
    * - R25
      - CI has no room for the benches still to come (84 of 120 minutes for d9764d4).
@@ -249,7 +249,7 @@ and the item stands in ``signoff/pending`` until it exists.
      - serious
      - Two-sided Gm5 output catch, at least 2 uA at 140 mV off VR5; the power-up prints INP and INN
        at bias start.
-     - DC sweep of fsa_core with the bias cell: 5.4 to 8.6 uA at 140 mV off VR5 either way at every
+     - DC sweep of fsa_core with the bias cell (netlists of commit 6faa8d0): 5.4 to 8.6 uA at 140 mV off VR5 either way at every
        corner, under 50 nA within 60 mV. The power-up prints inp_bias_start_v and inn_bias_start_v
        (1.61 and 0.82 V at tt: the catch runs only once the bias does). The weak 1 um demodulator
        switches held the integrator saturated for several cycles at slow_cold, so the demodulator
@@ -260,7 +260,7 @@ and the item stands in ``signoff/pending`` until it exists.
      - Gm5 raised and the held-word benches settle for 35 cycles.
      - With the Gm5 current into both CM and Ci the loop runs at twice the plan's estimate, so Gm5
        is 14 nS (18:2 mirrors) rather than 20 nS, which rang (doc/failures.md). supply_step with 18:2
-       (`signoff sim`, schematic, 65 cycles) settled within 0.1 mV by cycle 13, 20 and 15 at tt,
+       (`signoff sim`, schematic, netlists of commit 557098a, 65 cycles) settled within 0.1 mV by cycle 13, 20 and 15 at tt,
        slow_cold and fast_hot, and tempco at slow_cold by cycle 20, 18, 16, 18 and 19 at 0 to
        100 C. The CI run's figures are in the README.
    * - R28

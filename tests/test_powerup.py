@@ -181,7 +181,7 @@ def test_progress_skips_reports_after_the_transient_stopped(tmp_path):
                     "progress 60 4.80206e-4 0.6 1.2 0 1.2\nprogress 70 4.80206e-4 0.6 1.2 0 1.2\n")
     powerup.Progress(path, 1.2, out=out)()
     lines = out.getvalue().splitlines()
-    assert len(lines) == 2 and "cycle  50" in lines[1] and "480.21 us" in lines[1]
+    assert len(lines) == 2 and "cycle  48" in lines[1] and "480.21 us" in lines[1]
 
 
 def test_value_at_interpolates_and_fails_outside_the_record():
