@@ -480,8 +480,8 @@ integrator sank its full output current, and the start-up clamp MC, then 8u/1u, 
 into VG, which held VREF at 925 mV. This was what the plan's coarse-slew figure had been reading.
 
 Fix. The two-sided Gm5 output catch brings both inputs to VR5 from the ramp on, and MC is 1u/2u.
-Held-word runs at fast_hot settle by cycle 12, and the clamp carries 2.96 nA at the settled state
-(headroom bench).
+Held-word runs at fast_hot settle by cycle 15 (tempco and supply_step in the CI run of commit
+557098a), and the clamp carries 2.96 nA at the settled state (headroom bench).
 
 ## The demodulator's 1 um switches kept the integrator saturated at slow_cold
 
@@ -497,11 +497,11 @@ its 1 um switches.
 
 Cause. The plan sized Gm5 for a crossover near 8 kHz from a loop gain of 50 Gm5/(s Ci). The Gm5
 current flows into both integrator inputs, and with CM equal to Ci both halves move VG, so the loop
-ran at twice that. An .ac of the integrator at tt, with a current pushed into INP and the same pulled
-from INN, reads VG = 2 i/(s Ci) to within 1% up to 10 kHz. With Gm5 at 20 nS (13:2 mirrors) the one-period VREF overshot its final
-value by 50.4% of its distance when V1 left its clip at tt and 41.5% at slow_cold, and after the
-50 mV supply step VDD - VG overshot by 51.2% of its first peak at fast_hot (supply_step at 65
-cycles, schematic).
+ran at twice that. An .ac of the integrator at tt, with a current pushed into INP and the same
+pulled from INN, reads VG = 2 i/(s Ci) to within 1% up to 10 kHz. With Gm5 at 20 nS (13:2 mirrors)
+the one-period VREF overshot its final value by 50.4% of its distance when V1 left its clip at tt
+and 41.5% at slow_cold, and after the 50 mV supply step VDD - VG overshot by 51.2% of its first peak
+at fast_hot (supply_step at 65 cycles, schematic).
 
 Fix. Three other ratios were run through supply_step at the corners with everything else the same.
 At 13:1 (10 nS) every ring figure fell below 3%, but slow_cold settled only by cycle 24 and the
@@ -521,7 +521,8 @@ solver's steps had grown to 24 ns ahead of the decision, and the next step cross
 td comparator's output RO and the switching of the gates that drive TRK. That Newton solve failed
 and no shorter step recovered. A breakpoint 5 or 10 ns after the last good point let the same deck
 through, so the state reached was sound. The clock generator alone with its bias (60 periods) and
-clock_stress at 30, 37 and 45 ns with supply ripple went through, so no short deck reproduces it.
+clock_stress at 30, 37 and 45 ns, and with 20 mV of supply ripple, went through, so no short deck
+reproduces it.
 
 Not fixed. A 2 fF wire estimate on the comparator's tail node TT let tt through at 37 ns, but
 slow_cold then stopped at 720.221 us at the td decision of cycle 72, where the netlists without it
