@@ -200,7 +200,10 @@ Each run uses one ngspice thread. This ngspice build's `rusage` reports elapsed 
 CPU time of a run only on a core of its own, so the command benches also read their children's CPU
 time from the operating system where they can. The clean-clone CI run of commit 557098a took
 74 minutes (4447 s) on 8 cores, about 494 CPU-minutes with the power-ups counted at their elapsed
-time, with up to 20 simulations at once. `make robust` ran on one more core during part of it.
+time, with up to 20 simulations at once. `make robust` ran on one more core during part of it. The
+clean-clone CI run of commit b185494, which changes only the power-up's progress lines, comments and
+documents, gave the same figures in 68 minutes (4053 s) with nothing else on the machine, and its
+power-ups took 1714, 1738 and 1674 s (11.1, 11.0 and 11.3 s a cycle over cycles 100 to 150).
 
 | Bench | Runs | Cost in the CI run |
 |---|---|---|
