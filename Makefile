@@ -11,9 +11,12 @@ CONFIGS := signoff/ullchopref.toml signoff/fsa_core.toml
 LEAF_CELLS := bgr_core startup bias chopper chopper_out fsa_core integrator comparator clockgen ls_up ls_down
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim typ settled robust corners crossings test clean
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := build/layout/fsa_core.gds
 
-all: netlists cosim
+.PHONY: all netlists cosim gds extracted layout typ settled robust corners crossings test clean
+
+all: netlists cosim gds extracted
 
 netlists: $(NETLISTS)
 
@@ -31,12 +34,38 @@ build/cosim/chopref_cosim.vvp: rtl/chopref_ctrl.sv rtl/chopref_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ rtl/chopref_cosim.sv rtl/chopref_ctrl.sv
 
+# Magic draws the FSA core in a fresh folder, because it reads any .mag left there
+gds: $(GDS)
+	$(PYTHON) -m chopref.layout_rules $(GDS) --top fsa_core
+
+$(GDS): design/layout/fsa_core.tcl design/layout/fsa_bank.tcl chopref/extblock.py
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath design/layout/fsa_core.tcl) < /dev/null > magic.log 2>&1
+	@if grep -n "Error parsing" $(@D)/magic.log; then rm -f $@; exit 1; fi
+	$(PYTHON) -m chopref.extblock $@ --top fsa_core
+
+# Magic's extraction through signoff, with each device's fingers joined into one instance: the
+# benches then solve as many MOS as the schematic has, and the power-up ran 28% faster than on
+# Magic's netlist
+EXTRACTED := build/extracted/fsa_core_merged.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) build/netlist/fsa_core.spice chopref/merge_fingers.py
+	signoff extract signoff/fsa_core.toml -D merged= fsa_core
+	$(PYTHON) -m chopref.merge_fingers build/extracted/fsa_core.spice $@
+
+# DRC, LVS and extraction of the drawn core, then its post-layout bench at every corner
+layout: all
+	signoff run signoff/fsa_core.toml
+
 typ: all
 	$(PYTHON) -m chopref.powerup
 
 # The settled typical state that the mismatch bench starts from; commit benches/settled_tt.ic after it
 settled: all
-	$(PYTHON) -m chopref.settled
+	signoff sim $(CONFIG) settled --corner tt
 
 # The typical power-up again at a second maximum step and at the block benches' tolerance, the
 # short start-up deck and the clock-path deck at every corner, each in its own folder; outside CI.

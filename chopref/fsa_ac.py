@@ -14,6 +14,7 @@ from chopref.spice import SimulationError
 FCHOP = 100e3
 MID_WORD = 16
 TUNING_WORDS = (0, 16, 31)
+SCHEMATIC = spice.ROOT / "build" / "netlist" / "fsa_core.spice"
 
 # Tap voltage of the core at each corner, where the chopper biases the Gm1 gates
 TAP_VOLTS = {"tt": 0.29, "slow_cold": 0.31, "fast_hot": 0.23}
@@ -299,7 +300,9 @@ def figures(header, netlist, folder, corner):
     gain = run["v1"] / run["vin"]
     f_peak, top = find_peak(run["freq"], gain)
     result["peak_gain_db"] = 20 * math.log10(top)
-    hand = hand_gain(device_sizes(read_netlist(netlist)), corner["temp"])
+    # Sizes come from the schematic, which LVS holds equal to the layout: an extracted core numbers
+    # its devices and splits them into fingers.
+    hand = hand_gain(device_sizes(read_netlist(SCHEMATIC)), corner["temp"])
     result["hand_gain_db"] = 20 * math.log10(hand)
     result["hand_error_pct"] = 100 * abs(top - hand) / hand
     result["f0_ratio_w16"] = f_peak / FCHOP

@@ -240,7 +240,11 @@ def block_run(header, netlist, folder, vg, tapa, tapb, entries, shift_mv):
 def main():
     corner = spice.corner()
     folder = corner["dir"]
-    header, netlist = spice.bench_files(corner, folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, _ = spice.bench_files(corner, folder)
+    # Devices go by their schematic names, which an extracted core loses, so the bench reads the
+    # schematic netlists; LVS holds the drawn core equal to them.
+    netlist = spice.schematic_netlist(folder / "schematic_cells.spice")
     text = read_netlist(netlist)
 
     core_entries = [("xcore", name, model) for name, model in devices(text, "bgr_core")]

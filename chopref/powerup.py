@@ -49,7 +49,6 @@ PROBES = {
     "m1": "@n.xtop.xa.xcore.xm1.nsg13_hv_pmos[ids]",
     "m2": "@n.xtop.xa.xcore.xm2.nsg13_hv_pmos[ids]",
     "m3": "@n.xtop.xa.xcore.xm3.nsg13_hv_pmos[ids]",
-    "tail": "@n.xtop.xa.xfsa.xmpt1.nsg13_hv_pmos[ids]",
     "int_inp": "v(xtop.xa.demn)",
     "int_inn": "v(xtop.xa.demp)",
 }
@@ -93,7 +92,7 @@ def control(probes, tran, stop_cycles, progress_every, progress_file):
 
 
 def deck(corner, header, netlist, waves, cal_in=None, stop_cycles=CYCLES, max_step=MAX_STEP,
-         options=SOLVER_OPTIONS, progress_every=0, progress_file=PROGRESS_FILE):
+         options=SOLVER_OPTIONS, progress_every=0, progress_file=PROGRESS_FILE, tail=None):
     vdd, vcore = corner["vdd"], corner["vcore"]
     override = "0" if cal_in is None else f"{vcore}"
     bits = [0] * 5 if cal_in is None else [(cal_in >> (4 - index)) & 1 for index in range(5)]
@@ -101,6 +100,8 @@ def deck(corner, header, netlist, waves, cal_in=None, stop_cycles=CYCLES, max_st
         f"vcal{4 - index} cal_src{4 - index} 0 {vcore * bit}\nrcal{4 - index} cal_src{4 - index} cal_in{4 - index} 1k"
         for index, bit in enumerate(bits))
     probes = " ".join(PROBES.values()) + " " + " ".join(f"v({name})" for name in WORD_BITS)
+    if tail:
+        probes += " " + tail
     tran = f"tran 20n {stop_cycles * PERIOD} 0 {max_step:g} uic"
     steps = "\n".join(control(probes, tran, stop_cycles, progress_every, progress_file))
     return f"""* ullchopref power-up
@@ -205,6 +206,22 @@ class Progress:
             if moment != self.last_moment:
                 print(text, file=self.out, flush=True)
             self.last_moment = moment
+
+
+def tail_probe(netlist):
+    """One device of Gm1's tail: every finger carries the same share, and the extracted core has no MPT1."""
+    from chopref.fsa_ac import read_netlist
+
+    inside = False
+    for line in read_netlist(netlist).lower().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0] == ".subckt":
+            inside = words[1] == "fsa_core"
+        elif inside and len(words) > 5 and words[0][0] == "x" and "sg13_hv_pmos" in words:
+            drain, gate, source = words[1:4]
+            if gate == "bp" and {drain, source} == {"t1", "vdd"}:
+                return f"@n.xtop.xa.xfsa.{words[0]}.nsg13_hv_pmos[ids]"
+    raise SimulationError(f"no tail device from VDD to T1 in fsa_core of {netlist}")
 
 
 def column(table, name):
@@ -330,11 +347,15 @@ def main(argv=None):
     waves = folder / "powerup.txt"
     progress = folder / PROGRESS_FILE
     progress.unlink(missing_ok=True)
+    tail = tail_probe(netlist)
     text = deck(corner, header, netlist, waves, args.cal_in, args.cycles, args.max_step, args.options,
-                args.progress)
+                args.progress, tail=tail)
     watch = Progress(progress, corner["vcore"], args.cal_in is not None) if args.progress else None
     log = spice.run(text, folder, "powerup", timeout=CPU_SECONDS, watch=watch)
     table = measure.read_table(waves)
+    if tail.lower() not in table:
+        raise measure.MeasureError(f"{tail} is not in the waveform file")
+    table["tail"] = table[tail.lower()]
     if table["time"][-1] < args.cycles * PERIOD * 0.999:
         raise SimulationError(f"transient stopped at {table['time'][-1]:g} s")
     result, omitted = figures(table, corner["vcore"], args.cycles)

@@ -139,6 +139,7 @@ def run(deck_text, folder, name="run", timeout=3600, watch=None):
     return text
 
 
+DRAWN = {"fsa_core": ROOT / "build" / "extracted" / "fsa_core_merged.spice"}
 LEAF_CELLS = ["bgr_core", "startup", "bias", "chopper", "chopper_out", "fsa_core", "integrator", "comparator", "clockgen",
               "ls_up", "ls_down"]
 
@@ -151,12 +152,19 @@ def bench_files(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(default_header(temp=corner["temp"], vdd=corner["vdd"], vcore=corner["vcore"]))
-    netlist = folder / "cells.spice"
+    return header, schematic_netlist(folder / "cells.spice", drawn=True)
+
+
+def schematic_netlist(path, drawn=False):
+    """A netlist file that includes the schematic netlist of every cell, or with drawn, the joined
+    extraction of the drawn core in place of its schematic, as the configurations have it."""
     lines = []
     for cell in LEAF_CELLS:
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise SimulationError(f"{path} is missing: run make netlists")
-        lines.append(f'.include "{path}"')
-    netlist.write_text("\n".join(lines) + "\n")
-    return header, netlist
+        cell_path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if drawn and cell in DRAWN:
+            cell_path = DRAWN[cell]
+        if not cell_path.is_file():
+            raise SimulationError(f"{cell_path} is missing: run make all")
+        lines.append(f'.include "{cell_path}"')
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)

@@ -13,7 +13,6 @@ PER_ROW = 10
 # set by the operating point and by the .ac tuning of f0, span and Q
 RVCM_L = "600e-6"
 CHAIN = 12
-FIXED_V1 = "4.6e-6"
 FIXED_V2 = "9.96e-6"
 BANK_SIDE = "2.49e-6"
 
@@ -39,9 +38,6 @@ class Sheet:
 
     def rppd(self, name, plus, minus, w, l, note=""):
         self.add("rppd", name, (plus, minus), dict(w=w, l=l), note)
-
-    def wire(self, name, node, value="2f", note="wire estimate"):
-        self.add("capa", name, (node, "VSS"), dict(value=value), note)
 
     def krummenacher(self, name, inp, inn, outp, outn, tail, w_in, l_in, w_tri, l_tri, note, bias="BP",
                      ng_in=1, chain=1):
@@ -106,11 +102,9 @@ def instance(kind, name, pins, params, x, y, labels):
         vector = f"{name}[{count - 1}:0]" if count > 1 else name
         lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={vector} model=cap_cmim "
                      f"w={side} l={side} m=1 spiceprefix=X}}")
-    elif kind == "rppd":
+    else:
         lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={params['w']} "
                      f"l={params['l']} model=rppd body=VSS spiceprefix=X b=0 m=1}}")
-    else:
-        lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={params['value']} m=1}}")
     for py, net in ((-30, plus), (30, minus)):
         line, labels = label(x, y + py, net, labels, False)
         lines.append(line)
@@ -139,13 +133,12 @@ def build():
     sheet.nmos("MNVR5", "VR5", "IB", "VSS", "2u", "8u", note="0.25 uA")
     sheet.pmos("MPVR5", "VR5", "VR5", "VDD", "2u", "6u",
                note="same current density as the core mirrors, so VR5 tracks VG")
-    sheet.wire("CWVCM", "VCM", "20f", note="reference bypass")
+    sheet.cmim("CVCM", "VCM", "VSS", "3.6e-6", note="20 fF reference bypass")
 
     sheet.section("BP start-up kick: pulls BP down until NF is up, because BP carries 40 pF of gates")
     sheet.nmos("MNBK", "BP", "BK", "VSS", "1u", "4u", note="about 10 uA with BK at VDD")
     sheet.pmos("MPBKU", "BK", "VSS", "VDD", "0.5u", "40u", note="weak pull-up, a few nA")
     sheet.nmos("MNBKS", "BK", "NF", "VSS", "2u", "1u", note="releases the kick once NF passes VTH")
-    sheet.wire("CWBK", "BK")
 
     sheet.section("Gm1: PMOS pair near IC 8, drains crossed, Cgd neutralized by cut-off dummies")
     sheet.pmos("MPT1", "T1", "BP", "VDD", "896u", "8u", 112, note="28 uA tail")
@@ -155,7 +148,6 @@ def build():
     sheet.pmos("MD1A", "F1P", "INP", "F1P", "72u", "6u", 12,
                note="dummy, half width with both overlaps on the other fold: Cgd of MP1A, never a DC path")
     sheet.pmos("MD1B", "F1N", "INN", "F1N", "72u", "6u", 12, note="dummy for MP1B")
-    sheet.wire("CWT1", "T1", "5f")
 
     sheet.section("V1 folded cascode")
     for side in "PN":
@@ -166,8 +158,6 @@ def build():
         sheet.nmos(f"MNC1{side}", f"V1{side}", "VCN", f"F1{side}", "5u", "0.5u", note="cascode, 1 uA")
         sheet.pmos(f"MPC1{side}", f"V1{side}", "VCP", f"X1{side}", "4u", "0.5u", note="cascode")
         sheet.pmos(f"MPS1{side}", f"X1{side}", "BP", "VDD", "36u", "8u", 4, note="1.125 uA")
-        sheet.wire(f"CWF1{side}", f"F1{side}", "5f")
-        sheet.wire(f"CWV1{side}", f"V1{side}", "3f")
 
     sheet.section("V1 common-mode feedback")
     for side in "PN":
@@ -177,11 +167,13 @@ def build():
         sheet.pmos(f"MPC1{side}R", "CM1", "VCM", f"TC1{side}", "1u", "4u")
     sheet.nmos("MNCM1", "CM1", "CM1", "VSS", "1.35u", "1.5u",
                note="0.25 uA, 1:4.4 to the trims, whose VDS is lower")
-    sheet.wire("CWCM1", "CM1")
 
-    sheet.section("Gm4 (two units) and Gm2, Gm3 (one unit each): Krummenacher, 94 nA tails, IC near 6")
-    unit = dict(tail=("3u", "8u"), w_in="0.5u", l_in="2u", w_tri="0.5u", l_tri="2u", chain=CHAIN)
-    double = dict(tail=("6u", "8u"), w_in="1u", l_in="2u", w_tri="1u", l_tri="2u", ng_in=2, chain=CHAIN)
+    # The drawn core adds about 150 fF of wiring and bottom-plate capacitance to each resonator node,
+    # which put f0 at 0.6 fchop at word 16. The tails carry 2.17 times the current of the schematic
+    # design, so gm2 to gm4 rise with the capacitance and gm4^2 = 4 gm2 gm3 still holds.
+    sheet.section("Gm4 (two units) and Gm2, Gm3 (one unit each): Krummenacher, 204 nA tails, IC near 13")
+    unit = dict(tail=("6.5u", "8u"), w_in="0.5u", l_in="2u", w_tri="0.5u", l_tri="2u", chain=CHAIN)
+    double = dict(tail=("13u", "8u"), w_in="1u", l_in="2u", w_tri="1u", l_tri="2u", ng_in=2, chain=CHAIN)
     sheet.krummenacher("G4", "V1P", "V1N", "F1P", "F1N", note="resistor across V1, gm1/200", **double)
     sheet.krummenacher("G2", "V1P", "V1N", "F2N", "F2P", note="V1 to V2, half of Gm4", **unit)
     sheet.krummenacher("G3", "V2P", "V2N", "F1P", "F1N", note="V2 to V1, inverting", **unit)
@@ -194,14 +186,11 @@ def build():
         sheet.nmos(f"MNC2{side}", f"V2{side}", "VCN", f"F2{side}", "1.25u", "0.5u", note="cascode, V1 density")
         sheet.pmos(f"MPC2{side}", f"V2{side}", "VCP", f"X2{side}", "1u", "0.5u", note="cascode")
         sheet.pmos(f"MPS2{side}", f"X2{side}", "BP", "VDD", "8u", "8u", note="0.25 uA")
-        sheet.wire(f"CWF2{side}", f"F2{side}")
-        sheet.wire(f"CWV2{side}", f"V2{side}", "3f")
     for side in "PN":
         sheet.pmos(f"MPTC2{side}", f"TC2{side}", "BP", "VDD", "2u", "8u", note="62 nA")
         sheet.pmos(f"MPC2{side}S", "VSS", f"V2{side}", f"TC2{side}", "0.5u", "4u")
         sheet.pmos(f"MPC2{side}R", "CM2", "VCM", f"TC2{side}", "0.5u", "4u")
     sheet.nmos("MNCM2", "CM2", "CM2", "VSS", "1u", "4u", note="62 nA, 1:2 to the trims")
-    sheet.wire("CWCM2", "CM2")
 
     sheet.section("DC servo: V2 integrated on CSA, fed back as current into the V1 fold nodes")
     sheet.krummenacher("SA", "V2P", "V2N", "SD", "V3", tail=("0.5u", "16u"), w_in="1u", l_in="4u",
@@ -211,7 +200,6 @@ def build():
     sheet.cmim("CSA", "V3", "VSS", "73e-6", note="8 pF, servo crossover near 2 kHz")
     sheet.krummenacher("S6", "V3", "VCM", "F1P", "F1N", tail=("8u", "8u"), w_in="2u", l_in="2u",
                        w_tri="0.5u", l_tri="16u", note="0.25 uA a side, +-0.25 uA of range")
-    sheet.wire("CWV3", "V3")
 
     # The Gm5 current charges both CM and CI, so VG moves by 2 i/(s CI). At 13:2 (20 nS) the loop
     # rang at tt and fast_hot, and at 13:1 slow_cold settled only by cycle 24.
@@ -234,8 +222,6 @@ def build():
         sheet.nmos(f"MNO5{side}S", "VDD", node, f"TO5{side}", "24u", "1u",
                    note="wide: low VGS keeps the tail saturated")
         sheet.nmos(f"MNO5{side}R", "CM5", "VR5", f"TO5{side}", "24u", "1u")
-    for node in ("D5A", "D5B", "CM5", "OUTP", "OUTN"):
-        sheet.wire(f"CW{node}", node)
 
     # PMOS pairs: with VR5 near 0.70 V at slow_cold an NMOS pair left its tail 40 mV, the catch
     # never fired, and a clipped V1 pulled both outputs and the integrator inputs to 0.3 V. The sink
@@ -253,8 +239,6 @@ def build():
         # sourcing a current that decayed like 1/t into the output for tens of cycles.
         sheet.pmos(f"MPQG{side}", f"QX{side}", "BP", "VDD", "1u", "8u", note="31 nA bleed turns MPQ off")
         sheet.pmos(f"MPQ{side}", node, f"QX{side}", "VDD", "128u", "1u", 8, note="128 times the excess: 2 uA by 140 mV at fast_hot, where the threshold sits higher")
-        for inner in ("QT", "QX", "QY"):
-            sheet.wire(f"CW{inner}{side}", f"{inner}{side}")
     for side, node in (("A", "OUTP"), ("B", "OUTN")):
         sheet.pmos(f"MPQU{side}", f"QU{side}", "BP", "VDD", "8u", "8u", note="0.25 uA tail")
         sheet.pmos(f"MPQV{side}", f"QZ{side}", "VR5", f"QU{side}", "4u", "1u", note="reference side, wide for tail headroom")
@@ -262,8 +246,6 @@ def build():
         sheet.nmos(f"MNQL{side}", f"QZ{side}", "IB", "VSS", "2u", "13u", note="154 nA threshold")
         sheet.nmos(f"MNQE{side}", f"QZ{side}", f"QZ{side}", "VSS", "1u", "1u", note="excess only")
         sheet.nmos(f"MNQO{side}", node, f"QZ{side}", "VSS", "128u", "1u", 8, note="sinks 128 times the excess")
-        for inner in ("QU", "QZ"):
-            sheet.wire(f"CW{inner}{side}", f"{inner}{side}")
 
     sheet.section("Gm5 coarse path: dead zone on V1, push-pull into OUTP/OUTN")
     sheet.krummenacher("K", "V1P", "V1N", "KA", "KB", tail=("2u", "8u"), w_in="1u", l_in="4u",
@@ -288,15 +270,16 @@ def build():
     sheet.pmos("MPCL1N", "VSS", "VCM", "V1N", "4u", "1u")
 
     sheet.section("Injection and fixed resonator capacitance")
-    sheet.cmim("CINJP", "INJP", "INP", "1.42e-6", note="3.25 fF")
-    sheet.cmim("CINJPX", "INJN", "INP", "1.14e-6",
-               note="2.13 fF from the opposite phase: a net 1.1 fF, half the kit minimum, for 170 mV at V1")
-    sheet.cmim("CINJN", "INJN", "INN", "1.42e-6", note="3.25 fF")
-    sheet.cmim("CINJNX", "INJP", "INN", "1.14e-6", note="2.13 fF from the opposite phase")
+    # A drawn MIM needs 2 um sides for its TopVia1 (MIM.h), so the net injection is a difference of
+    # two. It is 1.7 fF, half again the 1.12 fF of 46 dB, because the drawn core's gain is 42.6 dB.
+    sheet.cmim("CINJP", "INJP", "INP", "2.26e-6", note="8.02 fF")
+    sheet.cmim("CINJPX", "INJN", "INP", "2.0e-6",
+               note="6.32 fF from the opposite phase: a net 1.7 fF for about 170 mV at V1")
+    sheet.cmim("CINJN", "INJN", "INN", "2.26e-6", note="8.02 fF")
+    sheet.cmim("CINJNX", "INJP", "INN", "2.0e-6", note="6.32 fF from the opposite phase")
+    # V1 carries more gates than V2, and with the drawn wiring it needs no fixed capacitor of its own
     for side in "PN":
-        sheet.cmim(f"CF1{side}", f"V1{side}", "VSS", FIXED_V1, note="fixed part of C0")
-        sheet.cmim(f"CF2{side}", f"V2{side}", "VSS", FIXED_V2,
-                   note="V2 has fewer gates, so more fixed capacitance")
+        sheet.cmim(f"CF2{side}", f"V2{side}", "VSS", FIXED_V2, note="balances V2 against the gates on V1")
 
     sheet.section(f"Tuning banks: {BANK_SIDE} cap_cmim unit, one instance per unit")
     for node in ("V1P", "V1N", "V2P", "V2N"):

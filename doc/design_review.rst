@@ -6,7 +6,9 @@ Each finding R1 to R12 came with a failing case worked through by hand calculati
 fixed before any circuit was drawn. A second review measured the first cut's whole-circuit run and
 read the revised plan (R13 to R22). A third review read the plan with the comparator behind a
 track-and-hold and 2 um logic (C1 and C2). A fourth review read the netlists and waveforms of the
-clean-clone CI run of commit 6539f2f, and a fresh reviewer then read the revised plan (R23 to R30). The last column names the bench figure, test or run that
+clean-clone CI run of commit 6539f2f, and a fresh reviewer then read the revised plan (R23 to R30).
+Once the FSA core was drawn, a fresh reviewer read the plan as changed for the extracted core (L1 to
+L7). The last column names the bench figure, test or run that
 covers the finding and what it gave. Where that run belongs to a later part of the work, the entry says so,
 and the item stands in ``signoff/pending`` until it exists.
 
@@ -281,3 +283,54 @@ and the item stands in ``signoff/pending`` until it exists.
      - PMOS input pair with its tail at VDD.
      - Headroom bench: the tail MPT keeps 146, 130 and 186 mV above VDSAT at VR5, and 112, 96 and
        151 mV with the common mode 50 mV above it, at tt, slow_cold and fast_hot.
+   * - L1
+     - The extracted core tunes over about 1.38:1 instead of 2:1. With an ideal 1 uA bias slow_cold
+       runs from 1.46 to 1.03 fchop and never reaches the SAR's target near 0.99 fchop; with the real
+       bias the target lands near word 24 to 25, which leaves 5 to 7% of f0 for mismatch and offset.
+     - serious
+     - Quote f0 at words 0 and 31 with the real bias at every corner; restore the range or re-centre
+       the bank.
+     - Open. The power-ups calibrate with the bias cell in place, and their calibrated words and
+       fsa_peak at the three corners are in the README. The range itself is not restored
+       (doc/failures.md).
+   * - L2
+     - With the injection unchanged V1 carries about 115 mV in CAL at tt and 96 mV at slow_cold,
+       so a comparator offset of a few mV moves each SAR pass by several words and can rail one pass.
+     - serious
+     - Enlarge the injection pair by about half, or cut the comparator's offset.
+     - The net injection is 1.7 fF (2.26 and 2.0 um MIMs) instead of 1.12 fF. fsa_ac on the extracted
+       core reads 197 mV at V1 at tt for the word-16 bank (`signoff sim`, the commit that draws the
+       core). Calibration under mismatch is not simulated (the mismatch bench holds the word).
+   * - L3
+     - FSA gain times Gm5 is 13% below the tuned product at tt on the extracted core and about 28%
+       below it at slow_cold, the level at which 10 nS settled too slowly.
+     - moderate
+     - Bias Gm5 apart and set it for the tuned product, and print settling and ringing at the three
+       corners.
+     - Gm5 is unchanged (18:2). The settle, tempco and supply_step rows of the CI run judge the
+       loop at the three corners (README).
+   * - L4
+     - The mismatch, tempco and supply_step benches hold word 10000, about word 11 away from the word
+       that tt calibrates, so f0 sits 3.5% from the 0.9 edge.
+     - moderate
+     - Hold the calibrated word of each corner.
+     - Open: the held word is still 10000 (f0 at 0.93 fchop at tt with an ideal bias).
+   * - L5
+     - The 60 pA limit on the DC current error after the demodulator no longer keeps 20 uV at the
+       taps with the lower loop product.
+     - minor
+     - About 52 pA at tt and 43 pA at slow_cold.
+     - Not measured; the settled VREF of the power-ups holds the row vref_corners.
+   * - L6
+     - The 2.17 times larger Krummenacher tails leave less headroom at slow_cold.
+     - minor
+     - Re-derive the headroom and run the bench.
+     - Headroom bench at slow_cold (schematic netlists of the commit that draws the core): MPG3TA/B
+       keep 20.9 and 20.0 mV, MPG5TA/B 30.7, MPG2TA/B 30.9 and MPG4TA/B 31.1 mV above VDSAT
+       (signoff/pending, headroom).
+   * - L7
+     - The plan's FSA figures (46 dB, 0.24 pF a node, 17 ns a word, 100 to 200 mV in CAL) no longer
+       hold.
+     - minor
+     - Record the new figures.
+     - The README gives the extracted core's figures; the plan is not edited here.

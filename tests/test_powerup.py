@@ -212,8 +212,9 @@ def startup_table(cycles):
     rise = np.clip((time - 20e-6) / 10e-6, 0, 1)
     table = {"time": time, "v(vref)": 0.6 * rise, "i(vsupply)": np.full(time.shape, -60e-6),
              "v(xtop.xa.demn)": 1e4 * time, "v(xtop.xa.demp)": 0.5 - 1e4 * time}
-    for name in ("m1", "m2", "m3", "tail"):
+    for name in ("m1", "m2", "m3"):
         table[powerup.PROBES[name].lower()] = 1e-6 * rise
+    table["tail"] = 1e-6 * rise
     return table
 
 
@@ -249,3 +250,16 @@ def test_peak_cycle_mean_takes_a_record_that_starts_after_zero():
     time[0] = 5e-11
     value = np.where(time < powerup.PERIOD, 0.9, 0.6)
     assert powerup.peak_cycle_mean(time, value, powerup.PERIOD, 0, 40) == pytest.approx(0.9, abs=2e-3)
+
+
+def test_tail_probe_finds_one_finger_of_the_tail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt fsa_core T1 BP VDD\nX7 VDD bp t1 VDD sg13_hv_pmos w=8u l=8u\n.ends\n")
+    assert powerup.tail_probe(netlist) == "@n.xtop.xa.xfsa.x7.nsg13_hv_pmos[ids]"
+
+
+def test_tail_probe_fails_without_a_tail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt fsa_core T1 BP VDD\nX7 VDD bp x1 VDD sg13_hv_pmos w=8u l=8u\n.ends\n")
+    with pytest.raises(powerup.SimulationError):
+        powerup.tail_probe(netlist)

@@ -74,3 +74,14 @@ def test_netlist_comments_leave_the_checksum_alone(tmp_path):
     text = (CASES / "cell_a.spice").read_text()
     (tmp_path / "cell_a.spice").write_text("** sch_path: /elsewhere/design/cell_a.sch\n" + text + "\n")
     settled.check(CASES / "settled_match.ic", tmp_path / "cells.spice", DESIGN)
+
+
+def test_inline_cell_counts_in_the_checksum(tmp_path):
+    for name in ("cell_a.spice", "cell_b.spice"):
+        shutil.copy(CASES / name, tmp_path / name)
+    inline = ".subckt cell_c a b\nc1 a b 1p\n.ends\n"
+    (tmp_path / "cells.spice").write_text((CASES / "cells.spice").read_text() + inline)
+    first = settled.checksum(tmp_path / "cells.spice", DESIGN)
+    assert first != settled.checksum(CASES / "cells.spice", DESIGN)
+    (tmp_path / "cells.spice").write_text((CASES / "cells.spice").read_text() + inline.replace("1p", "2p"))
+    assert settled.checksum(tmp_path / "cells.spice", DESIGN) != first

@@ -42,16 +42,77 @@ inputs and VG with it and leaves the mirrors' VSG alone. The Gm5 outputs, which 
 through the demodulator, sit at VR5, one core-mirror VSG below VDD. A catch on each output sources
 or sinks up to several uA once the output is more than about 60 mV off VR5, and gives at least 2 uA
 at 140 mV at every corner, because the supply ramp drags INP up through CM before anything conducts.
-Gm5 is about 14 nS (18:2 mirrors). Its current flows into both integrator inputs, and with CM equal
-to Ci both halves move VG, so the loop runs at twice the gain of a single Ci. At 20 nS it rang after
-the clip and after a supply step (doc/failures.md).
+Gm5 is 19.1 nS at tt on the extracted core (18:2 mirrors). Its current flows into both integrator
+inputs, and with CM equal to Ci both halves move VG, so the loop runs at twice the gain of a single
+Ci. What sets the loop is the product of Gm5 and the FSA gain. With the schematic-only core (46.5 dB)
+Gm5 was set to 14 nS, because at 20 nS the loop rang after the clip and after a supply step
+(doc/failures.md). The drawn core's wiring raised the Krummenacher currents, which lowered the FSA
+gain to 42.6 dB and raised Gm5 with it, so the product stays within about 15%.
+
+## Layout
+
+The FSA core is the drawn block (doc/fsa_core_layout.png). design/layout/fsa_core.tcl places the
+kit's devices through Magic's generators and wires them by its own coordinates, and
+design/layout/fsa_bank.tcl draws the two capacitor arrays. `make gds` writes
+build/layout/fsa_core.gds, adds the EXTBlock that Magic leaves out over the rppd bodies
+(chopref/extblock.py) and runs the project's own check of two kit rules (chopref/layout_rules.py:
+LU.b, N+ within 20 um of a substrate tie, and the wide-metal spacing rules of Metal1 to Metal5 and
+TopMetal2). The block is 249 by 565 um (0.141 mm^2).
+
+Each row of devices sits on its own tap strip (a substrate tie under NMOS, an NWell tie under PMOS),
+and an M2 stub runs from every terminal up to one M3 track a net in the channel above the row. Gates
+of one net side by side share an M1 bar. The tracks meet M4 trunks that run over the rows near the
+middle of what each net joins, and VDD and VSS have 2 um trunks right of the rows. From the bottom up
+the rows hold the Gm1 block, its tail, the NMOS bias, folds, Gm5 output stage and catch, the PMOS
+bias and cascodes, Gm4, Gm2 and Gm3 with their series stacks mirrored about each pair, the DC servo,
+Gm5's input pair, the V1 replica, the catch PMOS and, at the top, the bank switches under their bit
+lines. Above a pin channel lie the two bank arrays, the injection capacitors, the VCM bypass, CSA and
+the VCM resistor in twelve 50 um segments.
+
+The Gm1 block holds the input pair and its neutralization dummies in three rows of units of two
+fingers. Each row is mirror-symmetric and holds four units of each input device and two of each
+dummy, and a shorted unit closes each end. Each bank array is an 8 x 8 core of 2.49 um units inside
+a ring of dummy units, with the units of each bit of the P and N banks placed in pairs rotated about
+the centre. The resonator nodes, the Gm1 inputs, the injection nets and the gates of the output catch
+are quiet nets: each gets a blank track beside it in every channel and an M4 trunk between two
+grounded shields. Without them the extracted core's f0 sat at 0.3 fchop and V1 reached the outputs
+through the catch gates (doc/failures.md).
+
+`make layout` runs `signoff run signoff/fsa_core.toml`: the kit's KLayout DRC deck, LVS and C-only
+extraction through signoff, and fsa_ac on the extracted netlist at the three corners. `make extracted`
+runs `signoff extract` and joins the fingers of each extracted device into one instance
+(chopref/merge_fingers.py), which the benches of both configurations simulate. The joined netlist
+gave the same fsa_ac figures as Magic's to the third digit and ran the first 40 cycles of the tt
+power-up in 20.7 s a cycle, against 28.6 s for Magic's netlist and 19.0 s for the schematic
+(`python3 -m chopref.powerup --cycles 40`, five runs side by side on 8 cores). The extraction holds
+2309 wiring capacitors, 6.57 pF in all; V1P carries 200 fF and V2P 171 fF, about 70 fF of it inside
+each array.
+
+| Figure (fsa_ac, extracted core, ideal 1 uA bias) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| peak_gain_db (row fsa_gain_extracted, at least 40) | 42.63 | 40.98 | 42.58 |
+| f0 over fchop at words 0, 16 and 31 | 1.12, 0.93, 0.81 | 1.46, 1.19, 1.03 | 1.01, 0.85, 0.75 |
+| q_run | 0.501 | 0.520 | 0.505 |
+| gm5_ns, gm5_phase_deg at fchop | 19.1, -18.1 | 29.3, 10.8 | 17.2, -26.4 |
+| cal_v1_mv (V1 in CAL at word 16) | 197 | 158 | 196 |
+
+These come from `signoff run signoff/fsa_core.toml` on the commit that draws the core, which ended
+SIGNOFF PASS with DRC, LVS, extraction, the three fsa_ac runs and the planted layout fault caught by
+LVS. The peak gain on the schematic fell from 46.5 to 42.7 dB with the raised Krummenacher currents,
+because gm1 did not change. With the real bias current, which runs from 0.82 uA at slow_cold to 1.36
+uA at fast_hot, f0 moves the other way, and the power-ups' fsa_peak is read with the bias cell in
+place. The fresh review of the changed plan
+found the narrower tuning range and the smaller calibration signal serious (doc/design_review.rst,
+L1 to L7).
 
 ## Results
 
-Every figure below comes from schematic netlists (no block is drawn yet) and names the run that made
-it. The rows are those of signoff/ullchopref.limits.toml and the project rows of
-signoff/ullchopref.toml. Rows that are not met or not yet measured
-are listed in signoff/pending with their reason.
+The figures below come from the clean-clone CI runs of commits 557098a and b185494, before the FSA
+core was drawn, so they are schematic figures. Since then every bench simulates the extracted core
+with its raised Krummenacher currents and larger injection pair; the CI run of the commit that draws
+the core replaces them here. The extracted core's own bench figures are in the Layout section. The
+rows are those of signoff/ullchopref.limits.toml and the project rows of signoff/ullchopref.toml.
+Rows that are not met or not yet measured are listed in signoff/pending with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -173,17 +234,20 @@ slow_cold and fast_hot.
 
 ## Using it
 
-The project needs ngspice 45 with the IHP SG13G2 OSDI models under `$PDK_ROOT`, xschem, Icarus
-Verilog 13, Python 3 with NumPy, and `signoff`, the sign-off command of this machine. Only a last line
+The project needs ngspice 45 with the IHP SG13G2 OSDI models under `$PDK_ROOT`, xschem, Magic, Icarus
+Verilog 13, Python 3 with NumPy and the klayout module, and `signoff`, the sign-off command of this machine. Only a last line
 of `SIGNOFF PASS` from `signoff run` on signoff/ullchopref.toml and signoff/fsa_core.toml means the design is signed off. While
 items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage`, with a line every 10 cycles on the terminal that gives the cycle, VREF and the state (RUN0, CAL, RUN) while it runs (about 25 minutes on one core) |
+| `make gds` | draws the FSA core with Magic (build/layout/fsa_core.gds) and runs the project's check of LU.b and the wide-metal spacing rules on it |
+| `make extracted` | `signoff extract` of the drawn core, with its fingers joined into one instance a device (build/extracted/fsa_core_merged.spice), the netlist that every bench simulates |
+| `make layout` | the above, then `signoff run signoff/fsa_core.toml`: the kit's DRC deck, LVS, extraction and fsa_ac on the extracted core at the three corners |
+| `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage`, with a line every 10 cycles on the terminal that gives the cycle, VREF and the state (RUN0, CAL, RUN) while it runs (about 30 minutes on one core) |
 | `make test` | the pytest tests, then `signoff run` on both configurations (the CI job) |
 | `make corners` | `signoff run` on both configurations, then clockgen_td, comparator_os and headroom at the three corners through `signoff sim` |
-| `make settled` | the 60-cycle typical power-up with the word held that writes benches/settled_tt.ic, the start of the mismatch bench; run it and commit the include after any change to a cell, the top or the logic |
+| `make settled` | the 60-cycle typical power-up with the word held that writes benches/settled_tt.ic, the start of the mismatch bench, run through `signoff sim` so that it has the mismatch bench's netlist with the extracted core; run it and commit the include after any change to a cell, the layout, the top or the logic |
 | `make robust` | the tt power-up at a 37 ns maximum step and at reltol 1e-4, ramp_start, and clock_stress at the three corners; outside CI |
 | `make crossings` | the block benches at four crossings of the supply, temperature and process ranges (signoff/crossings.toml); outside CI |
 | `python3 -m chopref.plot_powerup WAVES --out PNG --vcore V` | plots a power-up record such as doc/powerup_tt.png |
@@ -228,4 +292,5 @@ up.
 ## Documents
 
 - doc/failures.md: each design failure met so far, with its cause and fix.
+- doc/fsa_core_layout.png: the drawn FSA core, from `python3 -m chopref.plot_layout build/layout/fsa_core.gds --out doc/fsa_core_layout.png --width 400`.
 - doc/design_review.rst: the findings of the plan's review and the test or run that covers each.

@@ -530,3 +530,53 @@ ran through. A 6 fF MIM on TT let both through, and was not run further. Both ch
 pattern ahead of the decision rather than the edge itself, so neither is taken. A comparator output
 that switches over several steps at any step size is the fix to try. The item stands in
 signoff/pending (robust_step).
+
+## The drawn core resonated at 0.3 to 0.6 fchop
+
+Cause. The first layout wired every net on M3 tracks that ran from its devices to a column of M4
+trunks right of the rows, and kept the bank switches in a row of their own far below the arrays. The
+C-only extraction then put 740 fF of wiring on V1P (236 fF of it to V1N) and 457 fF on V2P, and the
+bit lines held 170 to 240 fF each, which stay in series with their units when a switch is off. The
+extracted fsa_ac at tt read f0 at 0.34, 0.31 and 0.29 fchop at words 0, 16 and 31, against 1.42,
+0.92 and 0.69 on the schematic, and the 74 fF from INJP and INJN to INP swamped the 1.12 fF net
+injection.
+
+Fix. Each trunk now runs over the rows near the middle of what it joins, so a track only spans its
+own devices. The resonator and input nets get a blank track beside them in every channel and a free
+column on either side of their trunk, gates of one net side by side share an M1 bar and one stub,
+and the switches sit in the top row under their bank pins. The V1 fixed capacitors went, and the
+Krummenacher tails of Gm2 to Gm5 carry 2.17 times their former current, so gm2, gm3 and gm4 rise with
+the capacitance that the wiring adds (about 150 fF a node) and gm4^2 = 4 gm2 gm3 still holds. The
+extracted fsa_ac at tt now reads f0 at 1.12, 0.93 and 0.81 fchop at words 0, 16 and 31 and a peak gain
+of 42.6 dB (`signoff run signoff/fsa_core.toml`, at the commit that adds the layout). The
+schematic's peak gain fell from 46.5 to 42.7 dB with it, because gm1 did not change.
+
+## V1 reached the outputs through the catch gates
+
+Cause. With the trunks over the rows, V1N's trunk ran 3 um from QXB's and V1P's 2 um from OUTP's for
+about 300 um. The extraction gave 6.2 fF from V1N to QXA and 9 fF from V1P to OUTP, and the catch's
+128 um output devices turned the first into current: fsa_ac read Gm5 at 112 nS and +67 degrees at
+fchop on the extracted core against 22.8 nS and a few degrees on the schematic. Removing only the
+capacitors from V1 to the catch gates brought it back to 27.5 nS.
+
+Fix. The catch gates QX, QY and QZ are quiet nets like V1 and V2, and every quiet trunk runs between
+two M4 shields in its free columns, tied by via3 to the supply tracks that they cross. fsa_ac on the
+extracted core then read 19.1 nS at -18 degrees at tt.
+
+## The injection capacitors were too small to draw
+
+Cause. The schematic sized the injection pair at 1.42 and 1.14 um sides for a net 1.12 fF. The kit's
+DRC refuses a MIM below 1.30 um^2 (MIM.f) and a TopVia1 that the MIM does not enclose (MIM.h), which
+Magic's cap_cmim cannot meet below 2 um sides.
+
+Fix. The pair is 2.26 and 2.0 um (8.02 and 6.32 fF). Its net 1.7 fF is half again the former
+1.12 fF, because the drawn core's gain is 3.8 dB lower (design review L2), and fsa_ac on the
+extracted core reads 197 mV at V1 in CAL at tt. The larger pair adds about 10 fF to each Gm1 gate,
+which already holds several pF.
+
+## The 24 um common-mode pairs of Gm5 broke LU.b
+
+Cause. The project's rule check found N+ of MNO5AS, MNO5AR, MNO5BS and MNO5BR up to 24.8 um from the
+row's substrate tie, above the 20 um of LU.b, because each was drawn as one 24 um finger.
+
+Fix. Each is drawn as two 12 um fingers. LVS merges them back to the schematic's single device.
