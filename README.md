@@ -107,12 +107,36 @@ L1 to L7).
 
 ## Results
 
-The figures below come from the clean-clone CI runs of commits 557098a and b185494, before the FSA
-core was drawn, so they are schematic figures. Since then every bench simulates the extracted core
-with its raised Krummenacher currents and larger injection pair; the CI run of the commit that draws
-the core replaces them here. The extracted core's own bench figures are in the Layout section. The
-rows are those of signoff/ullchopref.limits.toml and the project rows of signoff/ullchopref.toml.
-Rows that are not met or not yet measured are listed in signoff/pending with their reason.
+The power-up on the extracted core ran at the three corners through `signoff sim` on the netlists
+of commit 0359fc3 (four runs side by side on 8 cores):
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| vref_typ, vref_corners (mV) | 594 to 606, 585 to 615 | 599.95 | 602.62 | 597.41 |
+| chop_ripple (mVpp) | at most 1 | 0.034 | 0.026 | 0.067 |
+| settle (cycles) | at most 120 | 84 | 9 | 8 |
+| fsa_peak (f0 over fchop at the calibrated word) | 0.9 to 1.1 | 1.021 | 0.958 | 1.033 |
+| calibrated word, CAL_ERR, READY cycle | | 00111, 0, 120 | 00101, 0, 120 | 01100, 0, 120 |
+| core_start (us) | at most 100 | 5.77 | 6.70 | 8.43 |
+| bias_start (us) | at most 100 | 9.23 | 10.47 | 8.22 |
+| idd (uA) | at most 100 | 64.80 | 54.45 | 84.17 |
+
+Every row is met. At tt VREF is within 0.5% of its final mean from cycle 10 until the hand-over
+from CAL to RUN, where the integrator resumes with the new word and VREF rises by 2.9 mV (0.49%) for
+two cycles, so settle reads 84. The calibrated words sit low in the bank (5 at slow_cold), because
+the real bias current moves f0 against the process (design review L1). The runs took 3053 to 3083 s
+for 150 cycles (17.4 to 17.5 s a cycle over cycles 100 to 150). The clean-clone CI run of commit
+0359fc3 gave the same figures in its power-ups, which took 3483 to 3556 s there. That run had not
+ended when this was written: 80 minutes in, 23 of its 30 mismatch samples had finished (843 to 1067 s
+each) and tempco had just started, so CI now needs well over its 100 minutes (signoff/pending,
+ci_time).
+
+The table below comes from the clean-clone CI runs of commits 557098a and b185494, before the FSA
+core was drawn, so its figures are schematic figures. Every bench now simulates the extracted core
+with its raised Krummenacher currents and larger injection pair. The extracted core's own bench
+figures are in the Layout section. The rows are those of signoff/ullchopref.limits.toml and the
+project rows of signoff/ullchopref.toml. Rows that are not met or not yet measured are listed in
+signoff/pending with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|

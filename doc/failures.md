@@ -580,3 +580,18 @@ Cause. The project's rule check found N+ of MNO5AS, MNO5AR, MNO5BS and MNO5BR up
 row's substrate tie, above the 20 um of LU.b, because each was drawn as one 24 um finger.
 
 Fix. Each is drawn as two 12 um fingers. LVS merges them back to the schematic's single device.
+
+## The whole circuit with the drawn core costs about 1.6 times as much a cycle
+
+Cause. Not found yet. The tt power-up on the extracted core took 3083 s for 150 cycles and 17.5 s a
+cycle over cycles 100 to 150 (`signoff sim`, four runs on 8 cores), against 10.0 to 10.2 s a cycle
+for the schematic core in runs of five on 8 cores. It made 906 time points a cycle with 2.7 Newton
+iterations each and 6.6 ms of device load an iteration. The netlist itself is not the cost: 12
+cycles from the supply ramp with the word held took 199.6 s on the schematic core, 210.7 s on the
+joined extraction, 210.1 s without its shorted dummies and 204.4 s with every coupling under 0.5 fF
+moved to VSS. Magic's netlist with every finger an instance cost 28.6 s a cycle over the first 40
+cycles against 20.7 s joined, so the fingers are joined (make extracted). In the clean-clone CI run
+of commit 0359fc3 the power-ups took 3483 to 3556 s and the mismatch samples 843 to 1067 s each,
+against 1841 to 1911 s and 411 to 535 s in the CI run of commit 557098a. Eighty minutes into that run
+23 of the 30 mismatch samples had finished and tempco had just started, so the run needs well over
+the 100 minutes that CI may take (signoff/pending, cpu_budget and ci_time).
