@@ -341,7 +341,7 @@ def main():
     else:
         header = folder / "header.spice"
         header.write_text(spice.default_header(temp=corner["temp"], vdd=corner["vdd"], vcore=corner["vcore"]))
-        netlist = spice.ROOT / "build" / "netlist" / "fsa_core.spice"
+        netlist = SCHEMATIC
     result = figures(header, netlist, folder, corner)
     order = ["peak_gain_db", "hand_error_pct", "f0_ratio_w0", "f0_ratio_w16", "f0_ratio_w31", "q_run",
              "q_cal", "gm5_phase_deg"]

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-AREAS = {"ad": "d", "pd": "d", "as": "s", "ps": "s"}
+AREAS = ("ad", "pd", "as", "ps")
 
 
 def value(text):
@@ -40,7 +40,7 @@ def merge(lines):
         flipped = d != group["d"]
 
         # junction areas stay with their net, whichever way round the finger was drawn
-        for name, side in AREAS.items():
+        for name in AREAS:
             if name in params:
                 target = name if not flipped else name.translate(str.maketrans("ds", "sd"))
                 group[target] += value(params[name])
