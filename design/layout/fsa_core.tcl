@@ -107,10 +107,12 @@ proc row {kind specs {gap 1000}} {
     channel [expr {$top + 300}] $right
 }
 
-# Resonator and input nets, and the gates of the output catch: a blank track beside each in a
-# channel and a free column beside each trunk. The catch gates hold tiny currents on 128 um devices,
-# and 6 fF from V1N to QXA gave the outputs 90 nS of current in quadrature with V1.
-set quiet {V1P V1N V2P V2N INP INN INJP INJN QXA QXB QYA QYB QZA QZB}
+# Resonator and input nets, the gates of the output catch and the outputs: a blank track beside
+# each in a channel and a free column beside each trunk. The catch gates hold tiny currents on 128 um
+# devices, and 6 fF from V1N to QXA gave the outputs 90 nS of current in quadrature with V1. The
+# demodulator swaps OUTP and OUTN every half period, so neither may couple to the other or to a
+# bias line.
+set quiet {V1P V1N V2P V2N INP INN INJP INJN QXA QXB QYA QYB QZA QZB OUTP OUTN}
 
 # neighbouring gates of one net at one height share an M1 bar and one stub; every device between
 # two gates has a gate of its own in the order, so a bar never crosses another device
@@ -136,11 +138,15 @@ proc gate_bars {} {
 }
 
 # channel above a row: one M3 track a net, quiet nets nearest the row with a blank track beside
-# each, and an M2 stub up from each terminal
+# each, then a supply track where the row has one, which shields them from the tracks above, and an
+# M2 stub up from each terminal
 proc channel {y0 right} {
     gate_bars
     set nets [lsort -unique [lmap t $::terms {lindex $t 0}]]
-    set nets [concat [lmap n $nets {expr {$n in $::quiet ? $n : [continue]}}] [lmap n $nets {expr {$n in $::quiet ? [continue] : $n}}]]
+    set others [lmap n $nets {expr {$n in $::quiet ? [continue] : $n}}]
+    set nets [concat [lmap n $nets {expr {$n in $::quiet ? $n : [continue]}}] \
+        [lmap n $others {expr {$n in {VDD VSS} ? $n : [continue]}}] \
+        [lmap n $others {expr {$n in {VDD VSS} ? [continue] : $n}}]]
     set tracks [dict create]
     set k 0
     set blank 1
@@ -463,24 +469,6 @@ row n {
     {MNC1N 5 0.5 1 V1N VCN F1N} {MNT1N 6 1.5 1 F1N CM1 VSS} {MNF1N 180 4 15 F1N NF VSS}
 }
 
-# Gm5 output stage; the 24 um common-mode pairs are folded in two, so no N+ lies 20 um from the tap (LU.b)
-row n {
-    {MND5A 9 2 18 D5A D5A VSS} {MNO5A 1 2 2 OUTP D5A VSS} {MNO5B 1 2 2 OUTN D5B VSS} {MND5B 9 2 18 D5B D5B VSS}
-    {MNB5A 2 32 1 OUTP IB VSS} {MNB5B 2 32 1 OUTN IB VSS}
-    {MNTO5A 0.5 24 1 TO5A IB VSS} {MNO5AS 24 1 2 VDD OUTP TO5A} {MNO5AR 24 1 2 CM5 VR5 TO5A}
-    {MNO5BR 24 1 2 CM5 VR5 TO5B} {MNO5BS 24 1 2 VDD OUTN TO5B} {MNTO5B 0.5 24 1 TO5B IB VSS}
-}
-
-# output catch and the V1 replica
-row n {
-    {MNQKA 2 16 1 QYA IB VSS} {MNQDA 1 1 1 QYA QYA VSS} {MNQMA 1 1 1 QXA QYA VSS}
-    {MNQMB 1 1 1 QXB QYB VSS} {MNQDB 1 1 1 QYB QYB VSS} {MNQKB 2 16 1 QYB IB VSS}
-    {MNQLA 2 13 1 QZA IB VSS} {MNQEA 1 1 1 QZA QZA VSS} {MNQOA 128 1 8 OUTP QZA VSS}
-    {MNQOB 128 1 8 OUTN QZB VSS} {MNQEB 1 1 1 QZB QZB VSS} {MNQLB 2 13 1 QZB IB VSS}
-    {MNKSA 1.1 8 1 KA IB VSS} {MNKDA 1 1 1 KA KA VSS} {MNKOA 0.5 1 1 OUTP KA VSS} {MNKXA 1 1 1 PKA KA VSS}
-    {MNKXB 1 1 1 PKB KB VSS} {MNKOB 0.5 1 1 OUTN KB VSS} {MNKDB 1 1 1 KB KB VSS} {MNKSB 1.1 8 1 KB IB VSS}
-}
-
 # PMOS bias and cascodes
 row p {
     {MPBP 32 8 4 BP BP VDD} {MPNF 32 8 4 NF BP VDD} {MPVCN 16 8 2 VCN BP VDD} {MPVCM 16 8 2 VCM BP VDD}
@@ -510,6 +498,26 @@ row p {
     {MPSAB 1 4 1 V3 V2N SSAB} {MPSAR2 0.5 16 1 SSAA V2N SSAB} {MPSATB 0.5 16 1 SSAB BP VDD}
     {MPS6TA 8 8 1 SS6A BP VDD} {MPS6R1 0.5 16 1 SS6A V3 SS6B} {MPS6A 2 2 1 F1P V3 SS6A}
     {MPS6B 2 2 1 F1N VCM SS6B} {MPS6R2 0.5 16 1 SS6A VCM SS6B} {MPS6TB 8 8 1 SS6B BP VDD}
+}
+
+# Gm5 output stage, next to the Gm5 load and catch rows, so that OUTP and OUTN run short: the
+# demodulator swaps them every half period, and their wiring capacitance with them. The 24 um
+# common-mode pairs are folded in two, so no N+ lies 20 um from the tap (LU.b).
+row n {
+    {MND5A 9 2 18 D5A D5A VSS} {MNO5A 1 2 2 OUTP D5A VSS} {MNO5B 1 2 2 OUTN D5B VSS} {MND5B 9 2 18 D5B D5B VSS}
+    {MNB5A 2 32 1 OUTP IB VSS} {MNB5B 2 32 1 OUTN IB VSS}
+    {MNTO5A 0.5 24 1 TO5A IB VSS} {MNO5AS 24 1 2 VDD OUTP TO5A} {MNO5AR 24 1 2 CM5 VR5 TO5A}
+    {MNO5BR 24 1 2 CM5 VR5 TO5B} {MNO5BS 24 1 2 VDD OUTN TO5B} {MNTO5B 0.5 24 1 TO5B IB VSS}
+}
+
+# output catch and the V1 replica
+row n {
+    {MNQKA 2 16 1 QYA IB VSS} {MNQDA 1 1 1 QYA QYA VSS} {MNQMA 1 1 1 QXA QYA VSS}
+    {MNQMB 1 1 1 QXB QYB VSS} {MNQDB 1 1 1 QYB QYB VSS} {MNQKB 2 16 1 QYB IB VSS}
+    {MNQLA 2 13 1 QZA IB VSS} {MNQEA 1 1 1 QZA QZA VSS} {MNQOA 128 1 8 OUTP QZA VSS}
+    {MNQOB 128 1 8 OUTN QZB VSS} {MNQEB 1 1 1 QZB QZB VSS} {MNQLB 2 13 1 QZB IB VSS}
+    {MNKSA 1.1 8 1 KA IB VSS} {MNKDA 1 1 1 KA KA VSS} {MNKOA 0.5 1 1 OUTP KA VSS} {MNKXA 1 1 1 PKA KA VSS}
+    {MNKXB 1 1 1 PKB KB VSS} {MNKOB 0.5 1 1 OUTN KB VSS} {MNKDB 1 1 1 KB KB VSS} {MNKSB 1.1 8 1 KB IB VSS}
 }
 
 # Gm5 input pair and its output load

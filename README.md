@@ -57,16 +57,17 @@ design/layout/fsa_bank.tcl draws the two capacitor arrays. `make gds` writes
 build/layout/fsa_core.gds, adds the EXTBlock that Magic leaves out over the rppd bodies
 (chopref/extblock.py) and runs the project's own check of two kit rules (chopref/layout_rules.py:
 LU.b, N+ within 20 um of a substrate tie, and the wide-metal spacing rules of Metal1 to Metal5 and
-TopMetal2). The block is 249 by 565 um (0.141 mm^2).
+TopMetal2). The block is 249 by 570 um (0.142 mm^2).
 
 Each row of devices sits on its own tap strip (a substrate tie under NMOS, an NWell tie under PMOS),
 and an M2 stub runs from every terminal up to one M3 track a net in the channel above the row. Gates
 of one net side by side share an M1 bar. The tracks meet M4 trunks that run over the rows near the
 middle of what each net joins, and VDD and VSS have 2 um trunks right of the rows. From the bottom up
-the rows hold the Gm1 block, its tail, the NMOS bias, folds, Gm5 output stage and catch, the PMOS
-bias and cascodes, Gm4, Gm2 and Gm3 with their series stacks mirrored about each pair, the DC servo,
-Gm5's input pair, the V1 replica, the catch PMOS and, at the top, the bank switches under their bit
-lines. Above a pin channel lie the two bank arrays, the injection capacitors, the VCM bypass, CSA and
+the rows hold the Gm1 block, its tail, the NMOS bias, folds, the PMOS bias and cascodes, Gm4, Gm2
+and Gm3 with their series stacks mirrored about each pair, the DC servo, the Gm5 output stage and
+catch NMOS, Gm5's input pair, the V1 replica, the catch PMOS and, at the top, the bank switches under
+their bit lines. The NMOS rows of the Gm5 outputs sit beside their PMOS rows because the demodulator
+swaps OUTP and OUTN every half period, and their wiring capacitance with them. Above a pin channel lie the two bank arrays, the injection capacitors, the VCM bypass, CSA and
 the VCM resistor in twelve 50 um segments.
 
 The Gm1 block holds the input pair and its neutralization dummies in three rows of units of two
@@ -74,9 +75,11 @@ fingers. Each row is mirror-symmetric and holds four units of each input device 
 dummy, and a shorted unit closes each end. Each bank array is an 8 x 8 core of 2.49 um units inside
 a ring of dummy units, with the units of each bit of the P and N banks placed in pairs rotated about
 the centre. The resonator nodes, the Gm1 inputs, the injection nets and the gates of the output catch
-are quiet nets: each gets a blank track beside it in every channel and an M4 trunk between two
-grounded shields. Without them the extracted core's f0 sat at 0.3 fchop and V1 reached the outputs
-through the catch gates (doc/failures.md).
+and OUTP and OUTN are quiet nets: each gets a blank track beside it in every channel and an M4 trunk
+between two grounded shields, and a supply track of the row lies between them and the other tracks.
+Without them the extracted core's f0 sat at 0.3 fchop, V1 reached the outputs through the catch
+gates, the Gm1 dummies missed 22 fF of INP's coupling to F1N, and the outputs carried 170 fF each,
+40 fF between them, which made the loop ring after a supply step at fast_hot (doc/failures.md).
 
 `make layout` runs `signoff run signoff/fsa_core.toml`: the kit's KLayout DRC deck, LVS and C-only
 extraction through signoff, and fsa_ac on the extracted netlist at the three corners. `make extracted`
@@ -84,19 +87,20 @@ runs `signoff extract` and joins the fingers of each extracted device into one i
 (chopref/merge_fingers.py), which the benches of both configurations simulate. The joined netlist
 gave the same fsa_ac figures as Magic's to the third digit and ran the first 40 cycles of the tt
 power-up in 20.7 s a cycle, against 28.6 s for Magic's netlist and 19.0 s for the schematic
-(`python3 -m chopref.powerup --cycles 40`, five runs side by side on 8 cores). The extraction holds
-2309 wiring capacitors, 6.57 pF in all; V1P carries 200 fF and V2P 171 fF, about 70 fF of it inside
-each array.
+(`python3 -m chopref.powerup --cycles 40`, five runs side by side on 8 cores; first layout). The
+extraction of the present layout holds 2127 wiring capacitors, 6.28 pF in all; V1P carries 200 fF and
+V2P 173 fF, about 70 fF of it inside each array, and OUTP and OUTN 115 and 110 fF.
 
 | Figure (fsa_ac, extracted core, ideal 1 uA bias) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| peak_gain_db (row fsa_gain_extracted, at least 40) | 42.63 | 40.98 | 42.58 |
+| peak_gain_db (row fsa_gain_extracted, at least 40) | 42.66 | 41.00 | 42.60 |
 | f0 over fchop at words 0, 16 and 31 | 1.12, 0.93, 0.81 | 1.46, 1.19, 1.03 | 1.01, 0.85, 0.75 |
 | q_run | 0.501 | 0.520 | 0.505 |
-| gm5_ns, gm5_phase_deg at fchop | 19.1, -18.1 | 29.3, 10.8 | 17.2, -26.4 |
-| cal_v1_mv (V1 in CAL at word 16) | 197 | 158 | 196 |
+| gm5_ns, gm5_phase_deg at fchop | 22.7, -10.5 | 29.4, 10.9 | 20.7, -17.3 |
+| cal_v1_mv (V1 in CAL at word 16) | 199 | 159 | 198 |
 
-These come from `signoff run signoff/fsa_core.toml` on the commit that draws the core, which ended
+These come from `signoff run signoff/fsa_core.toml` on the commit that moves the Gm5 output rows
+(the first layout gave 42.63, 40.98 and 42.58 dB and Gm5 at 19.1, 29.3 and 17.2 nS), which ended
 SIGNOFF PASS with DRC, LVS, extraction, the three fsa_ac runs and the planted layout fault caught by
 LVS. The peak gain on the schematic fell from 46.5 to 42.7 dB with the raised Krummenacher currents,
 because gm1 did not change. With the real bias current, which runs from 0.82 uA at slow_cold to 1.36

@@ -581,17 +581,61 @@ row's substrate tie, above the 20 um of LU.b, because each was drawn as one 24 u
 
 Fix. Each is drawn as two 12 um fingers. LVS merges them back to the schematic's single device.
 
-## The whole circuit with the drawn core costs about 1.6 times as much a cycle
+## The whole circuit with the drawn core seemed to cost 1.6 times as much a cycle
 
-Cause. Not found yet. The tt power-up on the extracted core took 3083 s for 150 cycles and 17.5 s a
-cycle over cycles 100 to 150 (`signoff sim`, four runs on 8 cores), against 10.0 to 10.2 s a cycle
-for the schematic core in runs of five on 8 cores. It made 906 time points a cycle with 2.7 Newton
-iterations each and 6.6 ms of device load an iteration. The netlist itself is not the cost: 12
-cycles from the supply ramp with the word held took 199.6 s on the schematic core, 210.7 s on the
-joined extraction, 210.1 s without its shorted dummies and 204.4 s with every coupling under 0.5 fF
-moved to VSS. Magic's netlist with every finger an instance cost 28.6 s a cycle over the first 40
-cycles against 20.7 s joined, so the fingers are joined (make extracted). In the clean-clone CI run
-of commit 0359fc3 the power-ups took 3483 to 3556 s and the mismatch samples 843 to 1067 s each,
-against 1841 to 1911 s and 411 to 535 s in the CI run of commit 557098a. Eighty minutes into that run
-23 of the 30 mismatch samples had finished and tempco had just started, so the run needs well over
-the 100 minutes that CI may take (signoff/pending, cpu_budget and ci_time).
+Cause. The machine, not the core. The tt power-up on the extracted core took 3083 s for 150 cycles
+and 17.5 s a cycle over cycles 100 to 150 (`signoff sim`, four runs on 8 cores), against 10.0 to
+10.2 s a cycle for the schematic core in runs of five on 8 cores made weeks before. Compared side by
+side on the same machine, 30 cycles from the supply ramp with the word held at tt took 499 and 521 s
+on the schematic core, 505 s on the schematic from before the core was drawn and 543 s on the first
+drawn core's joined extraction (four runs on 8 cores, 828 time points a cycle in each). The drawn
+core adds 4 to 9%; the rest of the difference came from the machine. Magic's netlist with every
+finger an instance cost 28.6 s a cycle over the first 40 cycles against 20.7 s joined, so the fingers
+are joined (make extracted).
+
+Fix. The CI run of commit f758f9e took 6827 s, more than the 100 minutes that CI may take. Half of
+its CPU time went to the 30 mismatch samples. They start from the settled state with the word held,
+so no td decision and no slewing falls in them, and they now run at a 40 ns maximum step: sample 27
+of the clean-clone run of commit 0359fc3 gave 597.12716 mV against 597.12719 mV at 15 ns, the same
+drift (77.70 uV) and ripple (486.8 uV), in 500 s against 755 s. A 30-cycle tt run with the word held
+from the supply ramp (schematic core) gave the same means over cycles 20 to 30 to 0.3 uV and the same
+ripple at 40 ns in 371 s against 499 to 521 s. The tempco and supply_step runs stay at 15 ns: at
+40 ns the fast_hot supply step gave the same ring (26.04 against 26.02%) and line figures, but the
+settling figure settle_ring moved from 12.5 to 19.3%, because its denominator is VREF's distance from
+its final value at the moment V1 leaves its clip, where VREF moves fast, so the start from the
+discharged circuit is not resolved well enough at 40 ns (signoff/pending, ci_time).
+
+## The Gm1 neutralization saw 22 fF more from INP than from INN
+
+Cause. In each channel the quiet nets took the tracks nearest the row and the other nets followed in
+name order, so the INP track lay 1 um from the F1N track and INN 2 um from it. The extraction put
+33.3 fF from INP to F1N against 11.7 fF from INN to F1N, so the dummies no longer cancelled the Gm1
+gate-drain coupling on that side.
+
+Fix. A supply track of the row comes next after the quiet nets, which shields them from the tracks
+above: INP and INN now see 10.7 and 11.0 fF to F1N and 11.2 and 10.8 fF to F1P. Balancing the
+coupling in a copy of the first extraction did not move the fast_hot supply step (26.2% ring and
+2.36 mV/V), so this was not the cause of the next failure.
+
+## The loop rang and the line regulation rose at fast_hot with the drawn core
+
+Cause. In the CI run of commit f758f9e, the first with the drawn core in every bench, the 50 mV
+supply step at fast_hot gave loop_ring 25.9% (limit 20) and line_reg 2.33 mV/V (limit 2), against
+9.1% and 1.35 mV/V for the schematic core and 10.6% and 1.36 mV/V for the schematic from before the
+core was drawn (bare supply_step runs at fast_hot with the logic supply at 1.2 V; the first drawn
+core gave 26.0% and 2.36 mV/V in the same set-up, within 0.5% of the CI run's 1.32 V). The
+demodulator swaps OUTP and OUTN every half period, and their wiring with them, so every femtofarad
+on them is switched at 200 kHz. The first layout ran them from the Gm5 output and catch NMOS rows,
+ten rows below the Gm5 load and catch PMOS, and put 168 and 176 fF on them, 40 fF between them and
+45 fF from OUTN to the bias lines BP and IB. Holding word 01100, the word fast_hot calibrates, instead
+of 10000 gave 27.7% and 2.33 mV/V, so the word is not the cause. Removing the couplings to BP and IB
+and trimming OUTP to VSS to OUTN's 29.6 fF in a copy of the extraction gave 21.5% and 2.16 mV/V.
+
+Fix, in part. The Gm5 output-stage and catch NMOS rows sit next to the Gm5 rows, and OUTP and OUTN
+are quiet nets with blank tracks and shielded trunks. They now carry 115 and 110 fF, 14.8 fF between
+them and none to a bias line, and the fast_hot supply step gives 21.3% and 1.85 mV/V (bare run at a
+40 ns step). With the rows moved but the outputs routed as before, 153 and 160 fF, it gave 16.2% and
+2.25 mV/V. fsa_ac reads Gm5 at fchop as 22.7, 29.4 and 20.7 nS at tt, slow_cold and fast_hot against
+19.1, 29.3 and 17.2 nS before, so the lighter outputs raised the loop product, which helps the line
+figure and hurts the ring. loop_ring at fast_hot stands in signoff/pending with the three attempts
+recorded here.
