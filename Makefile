@@ -14,7 +14,7 @@ NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := build/layout/fsa_core.gds
 
-.PHONY: all netlists cosim gds extracted layout typ settled robust corners crossings test clean
+.PHONY: all netlists cosim gds extracted layout typ settled robust corners crossings flow test clean
 
 all: netlists cosim gds extracted
 
@@ -91,6 +91,10 @@ crossings: all
 	    signoff sim signoff/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner || exit 1; \
 	  done; \
 	done
+
+# chopref_ctrl through the kit's stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) -m chopref.flow
 
 test: all
 	$(PYTHON) -m pytest -q tests

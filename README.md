@@ -260,6 +260,26 @@ CAL_ERR 0 and READY in cycle 120, the same as at the CI setting (599.994 mV). ra
 with VREF at 682.9 mV and VG at 912.9 mV after 30 us, and clock_stress ran its 20 periods at tt,
 slow_cold and fast_hot.
 
+### Logic flow
+
+chopref_ctrl goes through the kit's stock OpenROAD flow for ihp-sg13g2 with the settings in
+flow/chopref_ctrl/. The flow loads the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries
+together and repairs timing at both, and the SDC derates every cell and net by 5% (late +5%, early
+-5%), which both corners read. The core is 105.6 by 105.8 um because the power ring needs 100 um or
+more, and the cells take 33% of it. Fill cells go in before detailed routing, so the router's count
+covers the filled rows. The figures below are from the bench flow (`signoff sim`), which runs
+`python3 -m chopref.flow`.
+
+| Figure | slow | fast |
+|---|---|---|
+| setup_slack_ns (row flow_setup, at least 0) | 98.53 | 99.43 |
+| hold_slack_ns (row flow_hold, at least 0) | 0.384 | 0.130 |
+| worst clocked setup path (cmp to word[3]) | 3996.6 ns | 3998.5 ns |
+
+The router ends with no violation (row flow_drc), and the block holds 264 cells in 3741 um^2. The
+setup figure is set by the reset's bound of 100 ns to the clear pins, and the clocked paths have
+about 4 us to spare. Hold is closest on cal_err, which feeds itself back at the fast corner.
+
 ## Using it
 
 The project needs ngspice 45 with the IHP SG13G2 OSDI models under `$PDK_ROOT`, xschem, Magic, Icarus
@@ -273,6 +293,7 @@ items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make extracted` | `signoff extract` of the drawn core, with its fingers joined into one instance a device (build/extracted/fsa_core_merged.spice), the netlist that every bench simulates |
 | `make layout` | the above, then `signoff run signoff/fsa_core.toml`: the kit's DRC deck, LVS, extraction and fsa_ac on the extracted core at the three corners |
 | `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage`, with a line every 10 cycles on the terminal that gives the cycle, VREF and the state (RUN0, CAL, RUN) while it runs (about 30 minutes on one core) |
+| `make flow` | takes chopref_ctrl through the kit's stock OpenROAD flow in build/flow and prints the worst setup and hold slack over the slow and fast corners and the detailed router's violation count (about 3 minutes on one thread) |
 | `make test` | the pytest tests, then `signoff run` on both configurations (the CI job) |
 | `make corners` | `signoff run` on both configurations, then clockgen_td, comparator_os and headroom at the three corners through `signoff sim` |
 | `make settled` | the 60-cycle typical power-up with the word held that writes benches/settled_tt.ic, the start of the mismatch bench, run through `signoff sim` so that it has the mismatch bench's netlist with the extracted core; run it and commit the include after any change to a cell, the layout, the top or the logic |
@@ -305,6 +326,10 @@ power-ups took 1714, 1738 and 1674 s (11.1, 11.0 and 11.3 s a cycle over cycles 
 | supply_step | 3 | 766, 758 and 746 CPU-s for 65 cycles at tt, slow_cold and fast_hot |
 | fsa_ac, fsa_cmfb, integrator_ac, noise | 3 each | 46, 256 and 46 s (fsa_ac), 59, 541 and 69 s (fsa_cmfb), 8 s or less (integrator_ac, noise) at tt, slow_cold and fast_hot, elapsed on the loaded machine |
 | faults | 1 | 96 s |
+
+The flow bench runs Yosys and OpenROAD on one thread. Two runs through `signoff sim`, beside a CI
+run on the same 8 cores, took 2.1 and 2.8 CPU-minutes in 2.2 and 2.9 minutes elapsed. Detailed
+routing takes about half of that time.
 
 The plan allows 6 CPU-s a period and 20 CPU-minutes for a 150-cycle power-up. Both are missed, and
 signoff/pending records three attempts: a 37 ns maximum step (7.6 s a cycle at tt, the run of commit
