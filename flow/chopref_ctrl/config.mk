@@ -31,8 +31,7 @@ export PLACE_DENSITY = 0.5
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Fill
-# Decap cells break rule M1.b of the kit's DRC deck, so the rows are filled with fill cells alone.
+# Fill, without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL   = 1
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_CONFIG_DIR)/fill.tcl
