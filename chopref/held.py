@@ -23,12 +23,12 @@ def replace_once(text, old, new):
     return text.replace(old, new)
 
 
-def deck(corner, header, netlist, waves, cycles, probes, title, temp=None, supply=None):
+def deck(corner, header, netlist, waves, cycles, probes, title, temp=None, supply=None, max_step=powerup.MAX_STEP):
     """The power-up deck with WORD held, its own probes, and optionally its own temperature and supply.
 
     supply is the PWL point list of the supply source, which replaces the 10 us ramp alone.
     """
-    text = powerup.deck(corner, header, netlist, waves, cal_in=WORD, stop_cycles=cycles)
+    text = powerup.deck(corner, header, netlist, waves, cal_in=WORD, stop_cycles=cycles, max_step=max_step)
     text = replace_once(text, "* ullchopref power-up\n", f"* ullchopref {title}\n")
 
     # The header's own .temp stays, and a later .temp line overrides it; ngspice evaluates the

@@ -23,6 +23,12 @@ def test_deck_sets_temperature_supply_and_probes():
     assert "vovr ovr_src 0 1.2" in lines
 
 
+def test_deck_takes_a_maximum_step():
+    text = held.deck(CORNER, "h.spice", "n.spice", Path("w.txt"), 40, ["v(vref)"], "tempco", max_step=40e-9)
+    tran = next(line.split() for line in text.splitlines() if line.startswith("tran "))
+    assert float(tran[4]) == pytest.approx(40e-9)
+
+
 def test_deck_keeps_the_header_temperature_by_default():
     text = held.deck(CORNER, "h.spice", "n.spice", Path("w.txt"), 40, ["v(vref)"], "tempco")
     assert ".temp" not in text

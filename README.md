@@ -111,109 +111,86 @@ L1 to L7).
 
 ## Results
 
-The power-up on the extracted core ran at the three corners through `signoff sim` on the netlists
-of commit 0359fc3 (four runs side by side on 8 cores):
-
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| vref_typ, vref_corners (mV) | 594 to 606, 585 to 615 | 599.95 | 602.62 | 597.41 |
-| chop_ripple (mVpp) | at most 1 | 0.034 | 0.026 | 0.067 |
-| settle (cycles) | at most 120 | 84 | 9 | 8 |
-| fsa_peak (f0 over fchop at the calibrated word) | 0.9 to 1.1 | 1.021 | 0.958 | 1.033 |
-| calibrated word, CAL_ERR, READY cycle | | 00111, 0, 120 | 00101, 0, 120 | 01100, 0, 120 |
-| core_start (us) | at most 100 | 5.77 | 6.70 | 8.43 |
-| bias_start (us) | at most 100 | 9.23 | 10.47 | 8.22 |
-| idd (uA) | at most 100 | 64.80 | 54.45 | 84.17 |
-
-Every row is met. At tt VREF is within 0.5% of its final mean from cycle 10 until the hand-over
-from CAL to RUN, where the integrator resumes with the new word and VREF rises by 2.9 mV (0.49%) for
-two cycles, so settle reads 84. The calibrated words sit low in the bank (5 at slow_cold), because
-the real bias current moves f0 against the process (design review L1). The runs took 3053 to 3083 s
-for 150 cycles (17.4 to 17.5 s a cycle over cycles 100 to 150). The clean-clone CI run of commit
-0359fc3 gave the same figures in its power-ups, which took 3483 to 3556 s there. That run had not
-ended when this was written: 80 minutes in, 23 of its 30 mismatch samples had finished (843 to 1067 s
-each) and tempco had just started, so CI now needs well over its 100 minutes (signoff/pending,
-ci_time).
-
-The table below comes from the clean-clone CI runs of commits 557098a and b185494, before the FSA
-core was drawn, so its figures are schematic figures. Every bench now simulates the extracted core
-with its raised Krummenacher currents and larger injection pair. The extracted core's own bench
-figures are in the Layout section. The rows are those of signoff/ullchopref.limits.toml and the
-project rows of signoff/ullchopref.toml. Rows that are not met or not yet measured are listed in
-signoff/pending with their reason.
+The figures below come from the clean-clone CI run of commit e8654f2, the first in which every
+whole-circuit bench and every block bench that holds fsa_core simulates the extraction of the
+present layout. The other cells are schematics with junction areas. The whole-circuit benches run at
+gear, reltol 1e-3, KLU and a 15 ns maximum step, and the mismatch samples at 40 ns (CPU time below).
+The run took 102 minutes (6124 s) on 8 cores and ended `SIGNOFF OPEN` on ullchopref, with loop_ring
+at fast_hot and the model's row open in signoff/pending, and `SIGNOFF PASS` on fsa_core.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| vref_typ (mV) | 594 to 606 | 599.99 | | | powerup |
-| vref_corners (mV) | 585 to 615 | 599.99 | 602.67 | 597.40 | powerup |
-| chop_ripple (mVpp) | at most 1 | 0.046 | 0.037 | 0.075 | powerup |
-| settle (cycles) | at most 120 | 6 | 13 | 10 | powerup |
-| fsa_peak (f0 over fchop at the calibrated word) | 0.9 to 1.1 | 0.995 | 0.979 | 1.013 | powerup |
-| calibrated word, CAL_ERR, READY cycle | | 01100, 0, 120 | 01000, 0, 120 | 10000, 0, 120 | powerup |
-| core_start (us) | at most 100 | 5.77 | 6.70 | 8.29 | powerup |
-| bias_start (us) | at most 100 | 8.98 | 10.16 | 7.98 | powerup |
-| idd (uA) | at most 100 | 63.69 | 53.55 | 82.64 | powerup |
-| vref_sigma (mV) | at most 3.0 | 2.10 | | | mismatch |
-| tc_box (ppm/C) | at most 80 | 3.79 | 17.39 | 11.11 | tempco |
-| loop_ring (%) | at most 20 | 0.26 | 0.50 | 10.58 | supply_step |
-| vref_step (mV, project row) | at most 5 | 0.664 | 0.628 | 0.778 | supply_step |
-| line_reg (mV/V, project row) | at most 2 | 0.078 | 0.212 | 1.330 | supply_step |
-| settle_ring (%, project row) | at most 20 | 13.38 | 1.73 | 0.95 | supply_step |
-| fsa_gain (dB) | at least 40 | 46.47 | 46.45 | 45.93 | fsa_ac |
-| fsa_hand (%) | at most 20 | 2.10 | 1.84 | 4.10 | fsa_ac |
-| cmfb_pm (deg) | at least 60 | 74.8 | 77.0 | 73.1 | fsa_cmfb |
+| vref_typ (mV) | 594 to 606 | 599.97 | | | powerup |
+| vref_corners (mV) | 585 to 615 | 599.97 | 602.64 | 597.40 | powerup |
+| chop_ripple (mVpp) | at most 1 | 0.037 | 0.030 | 0.067 | powerup |
+| settle (cycles) | at most 120 | 5 | 84 | 8 | powerup |
+| fsa_peak (f0 over fchop at the calibrated word) | 0.9 to 1.1 | 0.993 | 0.958 | 1.012 | powerup |
+| calibrated word, CAL_ERR, READY cycle | | 01000, 0, 120 | 00101, 0, 120 | 01110, 0, 120 | powerup |
+| core_start (us) | at most 100 | 5.77 | 6.70 | 8.45 | powerup |
+| bias_start (us) | at most 100 | 9.24 | 10.48 | 8.23 | powerup |
+| idd (uA) | at most 100 | 64.80 | 54.45 | 84.17 | powerup |
+| vref_sigma (mV) | at most 3.0 | 2.00 | | | mismatch |
+| vref_sigma_stretch (mV, stretch) | at most 1.5 | 2.00 | | | mismatch |
+| tc_box (ppm/C) | at most 80 | 3.90 | 17.58 | 10.70 | tempco |
+| loop_ring (%) | at most 20 | 1.14 | 1.02 | 21.22 (pending) | supply_step |
+| vref_step (mV, project row) | at most 5 | 0.746 | 0.733 | 0.787 | supply_step |
+| line_reg (mV/V, project row) | at most 2 | 0.087 | 0.109 | 1.834 | supply_step |
+| settle_ring (%, project row) | at most 20 | 3.51 | 0.65 | 6.06 | supply_step |
+| fsa_gain (dB) | at least 40 | 42.66 | 41.00 | 42.60 | fsa_ac |
+| fsa_hand (%) | at most 20 | 3.54 | 14.43 | 2.89 | fsa_ac |
+| cmfb_pm (deg) | at least 60 | 78.3 | 88.9 | 75.0 | fsa_cmfb |
 | integrator_pm (deg) | at least 60 | 85.9 | 85.5 | 96.0 | integrator_ac |
 | noise (uVrms, stretch) | at most 10 | 10.87 | 11.31 | 10.39 | noise |
 
-Every figure in the table comes from the clean-clone CI run of commit 557098a at the CI settings of
-the whole-circuit benches (gear, reltol 1e-3, KLU, 15 ns maximum step). The `signoff sim` runs of
-the same netlists made beforehand gave the same values where they ran. The noise figure is the
-.noise estimate of the noise bench with a noiseless bench amplifier in place of the chopped loop. It
-misses its stretch target because of the 1/f noise of the core mirrors M2, M3 and M1, which the
-chopper does not reach.
+fsa_gain_extracted in signoff/fsa_core.toml read the same 42.66, 41.00 and 42.60 dB, and the planted
+layout fault was caught by LVS. The planted circuit fault gm4_tail_decimal was caught by fsa_gain.
+The noise figure is the .noise estimate of the noise bench with a noiseless bench amplifier in place
+of the chopped loop. It misses its stretch target because of the 1/f noise of the core mirrors M2,
+M3 and M1, which the chopper does not reach.
 
-doc/powerup_tt.png, doc/powerup_slow_cold.png and doc/powerup_fast_hot.png plot the three power-ups
-of that run. The power-up prints INP and INN of the integrator at bias start (1.60 and 0.86 V at tt,
-1.61 and 0.71 V at slow_cold, 1.49 and 1.07 V at fast_hot) and the peak of VREF's cycle means during
-start-up: 711.5 mV at tt, 603.3 mV at slow_cold and 983.2 mV at fast_hot. At tt V1 clips for three
-cycles while the catch and the coarse path bring the Gm5 outputs and VG to their levels, and VREF is
-within 0.5% of its final mean from cycle 6. In CAL V1 swings about 150 mV either way, the first SAR
-pass searches 16, 8, 12, 14, 13 and the second 16, 8, 12, 10, 11, and the rounded mean leaves the
-word at 12. At slow_cold VREF comes up from below and is within 0.5% from cycle 13, and the word is
-8. At fast_hot VREF starts high and is within 0.5% from cycle 10, and the rounded mean of the two
-passes is 16.
+At tt V1 clips for a few cycles while the catch and the coarse path bring the Gm5 outputs and VG to
+their levels, and VREF is within 0.5% of its final mean from cycle 5. At slow_cold VREF comes up from
+below and its cycle means are within 0.5% from cycle 10, but the hand-over from CAL to RUN at cycle
+82 lifts them by up to 2.7 mV over cycles 82 to 84, so settle reads 84, as tt did in the run of
+commit 0359fc3. The calibrated words sit low in the bank at
+tt and slow_cold, because the real bias current moves f0 against the process (design review L1).
+The power-up prints INP and INN of the integrator at bias start (1.63 and 0.93 V at tt, 1.59 and
+0.70 V at slow_cold, 1.48 and 1.15 V at fast_hot) and the peak of VREF's cycle means during start-up
+(729.2, 603.0 and 980.1 mV). doc/powerup_tt.png, doc/powerup_slow_cold.png and
+doc/powerup_fast_hot.png still plot the power-ups of the CI run of commit 557098a, on the schematic
+core.
 
 fsa_peak is taken from an .ac of fsa_core at the calibrated word with the bias cell in place,
 because the bias current sets gm4 and so f0, and it runs from 0.82 uA at slow_cold to 1.36 uA at
 fast_hot. The fsa_ac block bench biases the core from an ideal 1 uA, so its f0_ratio figures differ
-from the power-up's at the same word (doc/failures.md). fsa_ac also prints Gm5 at fchop: 14.5, 15.4
-and 13.0 nS at tt, slow_cold and fast_hot (`signoff sim`, same netlists).
+from the power-up's at the same word (doc/failures.md).
 
 The mismatch bench starts each sample from the settled typical state that `make settled` writes
 (benches/settled_tt.ic, generated, with the checksum of the netlists it came from). It holds word
-10000 and averages VREF over periods 30 to 40. In the CI run the 30 samples gave 2.10 mV about a
-mean of 600.13 mV (VREF from 595.42 to 603.75 mV), with every drift between periods 20 to 30 and 30 to
-40 below 0.021 mV, which shows that 40 periods suffice. The DC of V2 ranged from -51.6 to +33.7 mV,
-against -0.95 mV without mismatch (design review R4). An earlier run with the MOS mismatch alone
-gave -14.3 mV, so it comes mostly from the MOS.
+10000 and averages VREF over periods 30 to 40. The 30 samples gave 2.00 mV about a mean of 599.95 mV
+(VREF from 595.64 to 602.89 mV), and no sample moved by more than 0.055 mV between periods 20 to 30
+and 30 to 40. The DC of V2 lay within 52 mV of zero in 27 samples, as on the schematic core (design
+review R4), but read +312.7, +241.5 and -201.4 mV in samples 19, 22 and 28 (signoff/pending,
+v2_servo).
 
 tempco runs the whole circuit from the discharged state with word 10000 held at 0, 25, 50, 75 and
-100 C for 35 cycles each and averages VREF over the last 10. At tt VREF read 599.83, 599.99, 600.00,
-599.86 and 599.77 mV, at slow_cold 602.68, 603.10, 603.37, 603.51 and 603.73 mV, and at fast_hot
-598.07, 598.06, 597.91, 597.63 and 597.40 mV at the five temperatures. VREF stayed within 0.1 mV of
-its final mean from cycle 11, 13, 14, 17 and 19 at tt, 20, 18, 16, 18 and 19 at slow_cold and 10, 11,
-12, 13 and 15 at fast_hot. The bench fails a run that moves later than cycle 20, so slow_cold at 0 C
-settles exactly at the bench's limit.
+100 C for 35 cycles each and averages VREF over the last 10. At tt VREF read 599.80, 599.96, 599.97,
+599.83 and 599.73 mV, at slow_cold 602.64, 603.07, 603.34, 603.49 and 603.70 mV, and at fast_hot
+598.04, 598.04, 597.89, 597.61 and 597.40 mV at the five temperatures. VREF stayed within 0.1 mV of
+its final mean from cycle 13, 13, 14, 15 and 17 at tt, 13, 14, 16, 17 and 18 at slow_cold and 9, 10,
+11, 12 and 13 at fast_hot. The bench fails a run that moves later than cycle 20.
 
 supply_step settles the loop for 35 cycles with the word held, steps the supply by 50 mV in 1 us
 (down at 1.8 V, toward 1.8 V at 1.62 and 1.98 V) and records 30 cycles more. The integrator carries
-VG with the supply, so the one-period mean of VREF moved by only 0.66, 0.63 and 0.78 mV at tt,
+VG with the supply, so the one-period mean of VREF moved by only 0.75, 0.73 and 0.79 mV at tt,
 slow_cold and fast_hot, against 166 mV at tt when the integrator held VG against VSS (design review
-R23). The settled line regulation is 0.08, 0.21 and 1.33 mV/V. VDD - VG first moves by 0.162, 0.144
-and 0.192 mV, and ring_pct is the overshoot past its final value as a share of that first peak. In
-the same runs' settling from the discharged circuit V1 leaves its clip in cycle 4, 11 and 7, and the
-one-period VREF then overshoots its final value by 13.4, 1.7 and 0.9% of its distance at that moment
-(3.0 mV from 22.7 mV at tt).
+R23). VDD - VG first moves by 0.182, 0.169 and 0.185 mV, and ring_pct is the overshoot past its final
+value as a share of that first peak. At fast_hot it overshoots by 0.039 mV, 21.2% of the first peak,
+against 9.1% on the schematic core. The demodulator switches the Gm5 outputs with their wiring every
+half period, and moving and shielding them brought the figure down from 25.9% while the line
+regulation fell below its limit (doc/failures.md; signoff/pending, loop_ring). In the same runs'
+settling from the discharged circuit V1 leaves its clip in cycle 3, 8 and 5, and the one-period
+VREF then overshoots its final value by 3.5, 0.6 and 6.1% of its distance at that moment.
 
 The design review's runs of this part were made outside CI on the schematic and are in
 doc/design_review.rst: the power-up entering CAL with a 20 mV tap error calibrated the same word
@@ -259,6 +236,37 @@ one. The tt power-up at reltol 1e-4 went through in 3776 s with VREF at 599.994 
 CAL_ERR 0 and READY in cycle 120, the same as at the CI setting (599.994 mV). ramp_start at tt ended
 with VREF at 682.9 mV and VG at 912.9 mV after 30 us, and clock_stress ran its 20 periods at tt,
 slow_cold and fast_hot.
+
+### Logic
+
+chopref_ctrl (rtl/chopref_ctrl.sv) counts clock cycles from reset and steps through RUN0, CAL and
+RUN. It drives the mode outputs from registers and runs the two passes of the SAR during CAL. Its
+testbench (benches/logic/chopref_ctrl_tb.sv) puts it beside a model of the comparator's decision on
+the FSA phase (benches/logic/fsa_phase_model.sv). The model decides td after the chop edge whether
+the trial word lies below a target word, with the sense inverted for the inverted injection and a
+comparator offset in LSB added. Outside the decisions it toggles its output at random in half the
+cases, so a logic that read the comparator without cmp_en would fail.
+
+The testbench checks every output a quarter cycle after each rising edge, from cycle 3 to cycle 130.
+It covers 12 targets from 0.2 to 31.6 LSB and 5 offsets from -2.3 to +1.7 LSB, 60 calibrations in
+all, and three runs with CAL_OVR high that change CAL_IN at cycle 90. It checks HOLD, EQ, FLOAT, INJ,
+POL and CMP_EN against the schedule, READY from cycle 120, each trial word of both passes, the rounded
+mean from cycle 81, and CAL_ERR after a pass that ends at 00000 or 11111. The expected words come
+from closed forms rather than from a second SAR: a pass ends on the largest word for which its
+decision keeps the bit. No target plus or minus an offset falls on a whole word, where the
+comparator's input would be zero. The reset test (benches/logic/chopref_ctrl_reset_tb.sv) asserts
+reset with every input and the clock unknown, then releases it at a random point and drives random
+inputs for 150 cycles, 20 times over, and counts every sample with an unknown output.
+
+`python3 -m chopref.logic` runs both in Icarus, and signoff runs it as the bench logic. The figures
+below come from `signoff sim signoff/ullchopref.toml logic` and the fault from `signoff run
+signoff/ullchopref.toml --only faults`, on the commit that adds the testbenches.
+
+| Figure | Value | Row |
+|---|---|---|
+| checks, failures | 72576, 0 | logic_bench (at most 0) |
+| reset_samples, reset_unknowns | 3080, 0 | logic_reset (at most 0) |
+| planted fault logic_second_pass (the second pass keeps its bit on the comparator without inverting it) | 5910 failures | caught by logic_bench |
 
 ### Logic flow
 
@@ -311,21 +319,25 @@ ngspice's d_cosim with Icarus.
 
 Each run uses one ngspice thread. This ngspice build's `rusage` reports elapsed time, which is the
 CPU time of a run only on a core of its own, so the command benches also read their children's CPU
-time from the operating system where they can. The clean-clone CI run of commit 557098a took
-74 minutes (4447 s) on 8 cores, about 494 CPU-minutes with the power-ups counted at their elapsed
-time, with up to 20 simulations at once. `make robust` ran on one more core during part of it. The
-clean-clone CI run of commit b185494, which changes only the power-up's progress lines, comments and
-documents, gave the same figures in 68 minutes (4053 s) with nothing else on the machine, and its
-power-ups took 1714, 1738 and 1674 s (11.1, 11.0 and 11.3 s a cycle over cycles 100 to 150).
+time from the operating system where they can. The clean-clone CI run of commit e8654f2 took
+102 minutes (6124 s) on 8 cores, more than the 100 minutes that CI may take (signoff/pending,
+ci_time). Its spec check took 5864 s with up to 20 simulations at once, and the logic flow bench ran
+beside it for part of the time. The same machine ran the schematic-core CI of commit b185494 in 68
+minutes, and 30 held-word cycles at tt cost the same within 4 to 9% on the schematic and extracted
+cores when run side by side (doc/failures.md), so most of the rise comes from the load on the
+machine. The mismatch samples, which start settled with the word held, run at a 40 ns maximum step,
+which gives the same figures, and tempco does too from the commit after that run, where its 15 runs
+cost 2259 to 2312 CPU-s a corner with the same figures (doc/failures.md).
 
-| Bench | Runs | Cost in the CI run |
+| Bench | Runs | Cost in the CI run of commit e8654f2 |
 |---|---|---|
-| powerup | 3 | 1889, 1911 and 1841 s elapsed at tt, slow_cold and fast_hot (12.8, 13.2 and 12.7 s a cycle over cycles 100 to 150 on the loaded machine; 10.0 to 10.2 s a cycle in `signoff sim` runs of the same netlists with five runs on 8 cores) |
-| mismatch | 30 | 411 to 535 CPU-s a sample for 40 periods, 13827 CPU-s in all |
-| tempco | 3 x 5 | 2258, 2251 and 2284 CPU-s for the five temperatures of tt, slow_cold and fast_hot at 35 cycles each, run side by side |
-| supply_step | 3 | 766, 758 and 746 CPU-s for 65 cycles at tt, slow_cold and fast_hot |
-| fsa_ac, fsa_cmfb, integrator_ac, noise | 3 each | 46, 256 and 46 s (fsa_ac), 59, 541 and 69 s (fsa_cmfb), 8 s or less (integrator_ac, noise) at tt, slow_cold and fast_hot, elapsed on the loaded machine |
-| faults | 1 | 96 s |
+| powerup | 3 | 3236, 3346 and 3237 s elapsed at tt, slow_cold and fast_hot (19.5, 20.5 and 19.7 s a cycle over cycles 100 to 150 on the loaded machine) |
+| mismatch | 30 | 539 to 623 CPU-s a sample for 40 periods at a 40 ns step, 17475 CPU-s in all (843 to 1067 s a sample at 15 ns in the run of commit 0359fc3) |
+| tempco | 3 x 5 | 3561, 3560 and 3546 CPU-s for the five temperatures of tt, slow_cold and fast_hot at 35 cycles each and 15 ns, run side by side (about 1700 s elapsed a run) |
+| supply_step | 3 | 1146, 1129 and 1120 CPU-s for 65 cycles at tt, slow_cold and fast_hot |
+| fsa_ac, fsa_cmfb, integrator_ac, noise | 3 each | not timed one by one in this run; 46, 256 and 46 s (fsa_ac) and 59, 541 and 69 s (fsa_cmfb) elapsed at tt, slow_cold and fast_hot in the run of commit 557098a |
+| faults | 1 and 1 | 114 s (ullchopref) and 14 s (fsa_core) |
+| logic | 1 | under 2 s (Icarus), not yet in a CI run |
 
 The flow bench runs Yosys and OpenROAD on one thread. Two runs through `signoff sim`, beside a CI
 run on the same 8 cores, took 2.1 and 2.8 CPU-minutes in 2.2 and 2.9 minutes elapsed. Detailed

@@ -599,11 +599,15 @@ so no td decision and no slewing falls in them, and they now run at a 40 ns maxi
 of the clean-clone run of commit 0359fc3 gave 597.12716 mV against 597.12719 mV at 15 ns, the same
 drift (77.70 uV) and ripple (486.8 uV), in 500 s against 755 s. A 30-cycle tt run with the word held
 from the supply ramp (schematic core) gave the same means over cycles 20 to 30 to 0.3 uV and the same
-ripple at 40 ns in 371 s against 499 to 521 s. The tempco and supply_step runs stay at 15 ns: at
-40 ns the fast_hot supply step gave the same ring (26.04 against 26.02%) and line figures, but the
-settling figure settle_ring moved from 12.5 to 19.3%, because its denominator is VREF's distance from
-its final value at the moment V1 leaves its clip, where VREF moves fast, so the start from the
-discharged circuit is not resolved well enough at 40 ns (signoff/pending, ci_time).
+ripple at 40 ns in 371 s against 499 to 521 s. The CI run of commit e8654f2 then took 102 minutes,
+with the samples at 539 to 623 CPU-s each. tempco runs at 40 ns as well: at all three corners its 15
+runs gave the VREF means of that CI run to 2 uV, tc_box at 3.902, 17.578 and 10.709 ppm/C against
+3.902, 17.585 and 10.705, and the same settling cycles but one (16 against 17 at tt and 100 C), in
+2259 to 2312 CPU-s a corner against 3546 to 3561 (`signoff sim`, 15 runs on 8 cores). supply_step
+stays at 15 ns: at 40 ns the fast_hot supply step gave the same ring (26.04 against 26.02%) and line
+figures, but the settling figure settle_ring moved from 12.5 to 19.3%, because its denominator is
+VREF's distance from its final value at the moment V1 leaves its clip, where VREF moves fast, so the
+start from the discharged circuit is not resolved well enough at 40 ns (signoff/pending, ci_time).
 
 ## The Gm1 neutralization saw 22 fF more from INP than from INN
 
