@@ -157,8 +157,7 @@ tt and slow_cold, because the real bias current moves f0 against the process (de
 The power-up prints INP and INN of the integrator at bias start (1.63 and 0.93 V at tt, 1.59 and
 0.70 V at slow_cold, 1.48 and 1.15 V at fast_hot) and the peak of VREF's cycle means during start-up
 (729.2, 603.0 and 980.1 mV). doc/powerup_tt.png, doc/powerup_slow_cold.png and
-doc/powerup_fast_hot.png still plot the power-ups of the CI run of commit 557098a, on the schematic
-core.
+doc/powerup_fast_hot.png plot the three power-ups of that run (`python3 -m chopref.plot_powerup`).
 
 fsa_peak is taken from an .ac of fsa_core at the calibrated word with the bias cell in place,
 because the bias current sets gm4 and so f0, and it runs from 0.82 uA at slow_cold to 1.36 uA at
