@@ -290,7 +290,9 @@ about 4 us to spare. Hold is closest on cal_err, which feeds itself back at the 
 ## Using it
 
 The project needs ngspice 45 with the IHP SG13G2 OSDI models under `$PDK_ROOT`, xschem, Magic, Icarus
-Verilog 13, Python 3 with NumPy and the klayout module (and matplotlib for the plots), and `signoff`, the sign-off command of this machine. Only a last line
+Verilog 13, OpenROAD-flow-scripts with Yosys and OpenROAD (under /opt/orfs/flow, or `$FLOW_HOME`),
+Python 3 with NumPy and the klayout module (and matplotlib for the plots), and `signoff`, the
+sign-off command of this machine. Only a last line
 of `SIGNOFF PASS` from `signoff run` on signoff/ullchopref.toml and signoff/fsa_core.toml means the design is signed off. While
 items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
