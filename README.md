@@ -358,5 +358,9 @@ up.
 ## Documents
 
 - doc/failures.md: each design failure met so far, with its cause and fix.
+- doc/vref_temperature.png, doc/vref_mismatch.png and doc/fsa_calibrated.png: VREF over temperature
+  at the three corners (tempco, word 10000 held), the 30 mismatch samples, and the FSA's .ac at the
+  word that each corner calibrated (powerup), all from the clean-clone CI run of commit e8654f2
+  through `python3 -m chopref.plot_datasheet build/signoff/ullchopref/spec`.
 - doc/fsa_core_layout.png: the drawn FSA core, from `python3 -m chopref.plot_layout build/layout/fsa_core.gds --out doc/fsa_core_layout.png --width 400`.
 - doc/design_review.rst: the findings of the plan's review and the test or run that covers each.
