@@ -316,7 +316,7 @@ and the item stands in ``signoff/pending`` until it exists.
      - Hold the calibrated word of each corner.
      - Open: the held word is still 10000 (f0 at 0.93 fchop at tt with an ideal bias). The fast_hot
        supply step on the first drawn core gave 27.7% ring and 2.33 mV/V with 01100 held, the word
-       that corner calibrates, against 26.0% and 2.36 mV/V with 10000 (bare runs, doc/failures.md).
+       that corner calibrates, against 26.0% and 2.36 mV/V with 10000 (bare runs on the netlists of commit f758f9e, doc/failures.md).
    * - L5
      - The 60 pA limit on the DC current error after the demodulator no longer keeps 20 uV at the
        taps with the lower loop product.

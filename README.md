@@ -99,7 +99,7 @@ V2P 173 fF, about 70 fF of it inside each array, and OUTP and OUTN 115 and 110 f
 | gm5_ns, gm5_phase_deg at fchop | 22.7, -10.5 | 29.4, 10.9 | 20.7, -17.3 |
 | cal_v1_mv (V1 in CAL at word 16) | 199 | 159 | 198 |
 
-These come from `signoff run signoff/fsa_core.toml` on the commit that moves the Gm5 output rows
+These come from `signoff run signoff/fsa_core.toml` in the clean-clone CI run of commit e8654f2
 (the first layout gave 42.63, 40.98 and 42.58 dB and Gm5 at 19.1, 29.3 and 17.2 nS), which ended
 SIGNOFF PASS with DRC, LVS, extraction, the three fsa_ac runs and the planted layout fault caught by
 LVS. The peak gain on the schematic fell from 46.5 to 42.7 dB with the raised Krummenacher currents,
@@ -259,7 +259,7 @@ inputs for 150 cycles, 20 times over, and counts every sample with an unknown ou
 
 `python3 -m chopref.logic` runs both in Icarus, and signoff runs it as the bench logic. The figures
 below come from `signoff sim signoff/ullchopref.toml logic` and the fault from `signoff run
-signoff/ullchopref.toml --only faults`, on the commit that adds the testbenches.
+signoff/ullchopref.toml --only faults`, on commit e0e6c08, which adds the testbenches.
 
 | Figure | Value | Row |
 |---|---|---|

@@ -637,8 +637,9 @@ and trimming OUTP to VSS to OUTN's 29.6 fF in a copy of the extraction gave 21.5
 
 Fix, in part. The Gm5 output-stage and catch NMOS rows sit next to the Gm5 rows, and OUTP and OUTN
 are quiet nets with blank tracks and shielded trunks. They now carry 115 and 110 fF, 14.8 fF between
-them and none to a bias line, and the fast_hot supply step gives 21.3% and 1.85 mV/V (bare run at a
-40 ns step). With the rows moved but the outputs routed as before, 153 and 160 fF, it gave 16.2% and
+them and none to a bias line, and the fast_hot supply step gives 21.3% and 1.85 mV/V (bare run of
+the layout of commit e8654f2 at a 40 ns step; 21.2% and 1.83 mV/V in the clean-clone CI run of that
+commit). With the rows moved but the outputs routed as before, 153 and 160 fF, it gave 16.2% and
 2.25 mV/V. fsa_ac reads Gm5 at fchop as 22.7, 29.4 and 20.7 nS at tt, slow_cold and fast_hot against
 19.1, 29.3 and 17.2 nS before, so the lighter outputs raised the loop product, which helps the line
 figure and hurts the ring. loop_ring at fast_hot stands in signoff/pending with the three attempts
