@@ -14,6 +14,10 @@ PERIOD = powerup.PERIOD
 AVERAGE_CYCLES = 10
 SETTLE_V = 1e-4
 SECONDS_PER_CYCLE = 60
+# With the word held the logic never enters CAL, so no td decision falls in a run, and its settled
+# means come out at a 40 ns maximum step as at the power-up's 15 ns in two thirds of the CPU time
+# (doc/failures.md). supply_step keeps 15 ns, because its settling figure reads VREF while it slews.
+SETTLED_MAX_STEP = 40e-9
 
 
 def replace_once(text, old, new):

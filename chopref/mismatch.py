@@ -7,18 +7,13 @@ import shutil
 import sys
 from pathlib import Path
 
-from chopref import measure, powerup, settled, spice
+from chopref import held, measure, powerup, settled, spice
 from chopref.spice import SimulationError
 
 PERIODS = 40
 LATE = (30, 40)
 EARLY = (20, 30)
 CPU_SECONDS = 1800
-# A sample starts from the settled state with the word held: the logic never enters CAL, so no td
-# decision falls in the run, and nothing slews. At a 40 ns maximum step sample 27 of the CI run of the
-# commit that draws the core gave the same VREF mean, drift and ripple to 0.1 uV as at the power-up's
-# 15 ns, in 500 s against 755 s (doc/failures.md).
-MAX_STEP = 40e-9
 CONTROLS = ["w4", "w3", "w2", "w1", "w0", "hold", "float", "eq", "inj", "pol", "cmpen"]
 # Sections of the kit's corner libraries for each device group
 GROUPS = {
@@ -87,7 +82,7 @@ xtop vdd vcore 0 vref clk rst_n cal_ovr cal_in4 cal_in3 cal_in2 cal_in1 cal_in0
 
 .control
 save {probes}
-tran 20n {PERIODS * period:g} 0 {MAX_STEP:g}
+tran 20n {PERIODS * period:g} 0 {held.SETTLED_MAX_STEP:g}
 rusage all
 set wr_singlescale
 set wr_vecnames

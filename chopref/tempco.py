@@ -11,15 +11,12 @@ TEMPS = (0, 25, 50, 75, 100)
 CYCLES = 35
 # VREF must stay within 0.1 mV of its final mean for this many cycles before the averaging window.
 MARGIN = 5
-# With the word held no td decision falls in the run, and at 40 ns the settled means matched those
-# at the power-up's 15 ns to 2 uV in two thirds of the CPU time (doc/failures.md).
-MAX_STEP = 40e-9
 
 
 def vref_at(corner, folder, header, netlist, temp, cycles):
     waves = folder / f"tempco_{temp}c.txt"
     text = held.deck(corner, header, netlist, waves, cycles, ["v(vref)"],
-                     f"box temperature coefficient at {temp} C", temp=temp, max_step=MAX_STEP)
+                     f"box temperature coefficient at {temp} C", temp=temp, max_step=held.SETTLED_MAX_STEP)
     table, cost = held.simulate(text, folder, f"tempco_{temp}c", waves, cycles, temp, own_cpu=False)
     means = held.cycle_means(table["time"], table["v(vref)"], 1, cycles)
     vref = means[-held.AVERAGE_CYCLES:].mean()

@@ -88,9 +88,9 @@ def test_inline_cell_counts_in_the_checksum(tmp_path):
 
 
 def test_mismatch_deck_takes_its_own_maximum_step():
-    from chopref import mismatch, powerup
+    from chopref import held, mismatch, powerup
 
     text = mismatch.deck({"vdd": 1.8, "vcore": 1.2}, "h.spice", "n.spice", "w.txt", "s.ic")
     tran = next(line.split() for line in text.splitlines() if line.startswith("tran "))
     assert float(tran[2]) == pytest.approx(mismatch.PERIODS * powerup.PERIOD)
-    assert float(tran[4]) == pytest.approx(mismatch.MAX_STEP)
+    assert float(tran[4]) == pytest.approx(held.SETTLED_MAX_STEP)
