@@ -6,7 +6,7 @@ export PDK_ROOT PDK
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/ullchopref.toml
-CONFIGS := signoff/ullchopref.toml signoff/fsa_core.toml
+CONFIGS := signoff/ullchopref.toml signoff/fsa_core.toml signoff/crossings.toml
 
 LEAF_CELLS := bgr_core startup bias chopper chopper_out fsa_core integrator comparator clockgen ls_up ls_down
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
@@ -83,7 +83,7 @@ corners: all
 
 # The block benches at the crossings of the supply, temperature and process ranges; outside CI.
 CROSSING_BENCHES := fsa_ac fsa_cmfb integrator_ac clockgen_td comparator_os ramp_start clock_stress
-CROSSING_CORNERS := slow_cold_high fast_hot_low fast_wcs slow_bcs
+CROSSING_CORNERS := slow_cold_high fast_hot_low fast_wcs slow_bcs slow_bcs_hot
 
 crossings: all
 	for bench in $(CROSSING_BENCHES); do \

@@ -189,7 +189,7 @@ def hand_gain(devices, temp_c=27.0):
 
 # Benches
 
-def deck(header, netlist, word, state, corner, waves, bias="ideal"):
+def deck(header, netlist, word, state, corner, waves, bias="ideal", tap=None):
     if not 0 <= word <= 31:
         raise ValueError(f"word {word} is not a 5-bit value")
     if state not in ("run", "cal"):
@@ -205,7 +205,8 @@ xmclk ibclk ibclk vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1"""
         raise ValueError(f"unknown bias {bias!r}")
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     vdd = corner["vdd"]
-    tap = TAP_VOLTS.get(corner["name"], TAP_VOLTS["tt"])
+    if tap is None:
+        tap = TAP_VOLTS.get(corner["name"], TAP_VOLTS["tt"])
     bits = "\n".join(f"vw{bit} w{bit} 0 {vdd if word >> bit & 1 else 0}" for bit in range(5))
     if state == "run":
         drive = f"""vtp tapp 0 dc {tap} ac 0.5
@@ -266,7 +267,7 @@ quit
 """
 
 
-def sweep(word, state, header, netlist, folder, corner=None, bias="ideal"):
+def sweep(word, state, header, netlist, folder, corner=None, bias="ideal", tap=None):
     """Run one .ac and return the frequency and the complex responses."""
     corner = corner or spice.corner()
     folder = Path(folder)
@@ -275,7 +276,7 @@ def sweep(word, state, header, netlist, folder, corner=None, bias="ideal"):
     waves = folder / f"{name}.txt"
     if waves.exists():
         waves.unlink()
-    spice.run(deck(header, netlist, word, state, corner, waves.name, bias), folder, name, timeout=600)
+    spice.run(deck(header, netlist, word, state, corner, waves.name, bias, tap), folder, name, timeout=600)
     table = measure.read_table(waves)
     result = {"freq": table["frequency"]}
     for key in ("vin", "vinj", "v1", "iout"):

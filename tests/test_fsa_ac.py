@@ -155,3 +155,11 @@ def test_deck_biases_from_the_cell_or_an_ideal_source():
     assert "xbias vdd vss ib ibint ibclk bias" in cell and "iib" not in cell
     with pytest.raises(ValueError):
         fsa_ac.deck("h.spice", "n.spice", 16, "run", corner, "w.txt", bias="none")
+
+
+def test_deck_takes_a_given_tap_voltage():
+    corner = {"name": "slow_bcs_hot", "vdd": 1.62}
+    given = fsa_ac.deck("h.spice", "n.spice", 31, "run", corner, "w.txt", bias="cell", tap=0.213)
+    assert "vtp tapp 0 dc 0.213 ac 0.5" in given and "vtn tapn 0 dc 0.213 ac 0.5 180" in given
+    table = fsa_ac.deck("h.spice", "n.spice", 31, "run", {"name": "fast_hot", "vdd": 1.98}, "w.txt")
+    assert f"vtp tapp 0 dc {fsa_ac.TAP_VOLTS['fast_hot']} ac 0.5" in table

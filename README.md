@@ -293,7 +293,7 @@ The project needs ngspice 45 with the IHP SG13G2 OSDI models under `$PDK_ROOT`, 
 Verilog 13, OpenROAD-flow-scripts with Yosys and OpenROAD (under /opt/orfs/flow, or `$FLOW_HOME`),
 Python 3 with NumPy and the klayout module (and matplotlib for the plots), and `signoff`, the
 sign-off command of this machine. Only a last line
-of `SIGNOFF PASS` from `signoff run` on signoff/ullchopref.toml and signoff/fsa_core.toml means the design is signed off. While
+of `SIGNOFF PASS` from `signoff run` on signoff/ullchopref.toml, signoff/fsa_core.toml and signoff/crossings.toml means the design is signed off. While
 items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 
 | Command | What it does |
@@ -303,11 +303,11 @@ items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make layout` | the above, then `signoff run signoff/fsa_core.toml`: the kit's DRC deck, LVS, extraction and fsa_ac on the extracted core at the three corners |
 | `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage`, with a line every 10 cycles on the terminal that gives the cycle, VREF and the state (RUN0, CAL, RUN) while it runs (about 30 minutes on one core) |
 | `make flow` | takes chopref_ctrl through the kit's stock OpenROAD flow in build/flow and prints the worst setup and hold slack over the slow and fast corners and the detailed router's violation count (about 3 minutes on one thread) |
-| `make test` | the pytest tests, then `signoff run` on both configurations (the CI job) |
-| `make corners` | `signoff run` on both configurations, then clockgen_td, comparator_os and headroom at the three corners through `signoff sim` |
+| `make test` | the pytest tests, then `signoff run` on the three configurations (the CI job) |
+| `make corners` | `signoff run` on the three configurations, then clockgen_td, comparator_os and headroom at the three corners through `signoff sim` |
 | `make settled` | the 60-cycle typical power-up with the word held that writes benches/settled_tt.ic, the start of the mismatch bench, run through `signoff sim` so that it has the mismatch bench's netlist with the extracted core; run it and commit the include after any change to a cell, the layout, the top or the logic |
 | `make robust` | the tt power-up at a 37 ns maximum step and at reltol 1e-4, ramp_start, and clock_stress at the three corners; outside CI |
-| `make crossings` | the block benches at four crossings of the supply, temperature and process ranges (signoff/crossings.toml); outside CI |
+| `make crossings` | the block benches at five crossings of the supply, temperature and process ranges (signoff/crossings.toml); outside CI |
 | `python3 -m chopref.plot_powerup WAVES --out PNG --vcore V` | plots a power-up record such as doc/powerup_tt.png |
 | `python3 -m chopref.mismatch --group hbt` | the mismatch bench with the mismatch of one device family only (hbt, mos, res or cap), for the budget table |
 
