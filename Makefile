@@ -77,7 +77,7 @@ robust: all
 
 corners: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	for bench in clockgen_td comparator_os headroom; do \
+	for bench in clockgen_td comparator_os headroom fsa_range; do \
 	  for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
 	done
 

@@ -13,8 +13,8 @@ PER_ROW = 10
 # set by the operating point and by the .ac tuning of f0, span and Q
 RVCM_L = "600e-6"
 CHAIN = 12
-FIXED_V2 = "9.96e-6"
-BANK_SIDE = "2.49e-6"
+FIXED_V2 = "6e-6"
+BANK_SIDE = "2.73e-6"
 
 
 class Sheet:
@@ -168,20 +168,21 @@ def build():
     sheet.nmos("MNCM1", "CM1", "CM1", "VSS", "1.35u", "1.5u",
                note="0.25 uA, 1:4.4 to the trims, whose VDS is lower")
 
-    # The drawn core adds about 150 fF of wiring and bottom-plate capacitance to each resonator node,
-    # which put f0 at 0.6 fchop at word 16. The tails carry 2.17 times the current of the schematic
-    # design, so gm2 to gm4 rise with the capacitance and gm4^2 = 4 gm2 gm3 still holds.
-    sheet.section("Gm4 (two units) and Gm2, Gm3 (one unit each): Krummenacher, 204 nA tails, IC near 13")
-    unit = dict(tail=("6.5u", "8u"), w_in="0.5u", l_in="2u", w_tri="0.5u", l_tri="2u", chain=CHAIN)
-    double = dict(tail=("13u", "8u"), w_in="1u", l_in="2u", w_tri="1u", l_tri="2u", ng_in=2, chain=CHAIN)
+    # The drawn core adds about 150 fF of wiring to each resonator node. Short devices give more gm
+    # for their current and hang little gate capacitance on V1 and V2, so the tails stay saturated at
+    # 1.62 V with bcs passives, where the bias cell gives 1.4 uA. A tail in triode shunts its pair's
+    # degeneration and pulls f0 above the bank.
+    sheet.section("Gm4 (two units) and Gm2, Gm3 (one unit each): Krummenacher, 102 nA tails")
+    unit = dict(tail=("3.25u", "8u"), w_in="0.5u", l_in="1u", w_tri="0.5u", l_tri="1u", chain=CHAIN)
+    double = dict(tail=("6.5u", "8u"), w_in="1u", l_in="1u", w_tri="1u", l_tri="1u", ng_in=2, chain=CHAIN)
     sheet.krummenacher("G4", "V1P", "V1N", "F1P", "F1N", note="resistor across V1, gm1/200", **double)
     sheet.krummenacher("G2", "V1P", "V1N", "F2N", "F2P", note="V1 to V2, half of Gm4", **unit)
     sheet.krummenacher("G3", "V2P", "V2N", "F1P", "F1N", note="V2 to V1, inverting", **unit)
 
     sheet.section("V2 folded cascode and common-mode feedback")
     for side in "PN":
-        sheet.nmos(f"MNF2{side}", f"F2{side}", "NF", "VSS", "2.8u", "4u",
-                   note="0.23 uA fold sink, trims near their 0.12 uA")
+        sheet.nmos(f"MNF2{side}", f"F2{side}", "NF", "VSS", "3u", "4u",
+                   note="0.25 uA fold sink: cascode plus Gm2 less the trims' 0.12 uA")
         sheet.nmos(f"MNT2{side}", f"F2{side}", "CM2", "VSS", "2u", "4u", note="common-mode trim")
         sheet.nmos(f"MNC2{side}", f"V2{side}", "VCN", f"F2{side}", "1.25u", "0.5u", note="cascode, V1 density")
         sheet.pmos(f"MPC2{side}", f"V2{side}", "VCP", f"X2{side}", "1u", "0.5u", note="cascode")
@@ -203,12 +204,12 @@ def build():
 
     # The Gm5 current charges both CM and CI, so VG moves by 2 i/(s CI). At 13:2 (20 nS) the loop
     # rang at tt and fast_hot, and at 13:1 slow_cold settled only by cycle 24.
-    sheet.section("Gm5: one Gm2 unit on V1, 18:2 NMOS mirrors to OUTP/OUTN (14 nS)")
-    sheet.krummenacher("G5", "V1P", "V1N", "D5A", "D5B", note="0.15 uS a side", **unit)
+    sheet.section("Gm5: one Gm2 unit on V1, 18:2 NMOS mirrors to OUTP/OUTN (20 nS)")
+    sheet.krummenacher("G5", "V1P", "V1N", "D5A", "D5B", note="0.18 uS a side", **unit)
     sheet.nmos("MND5A", "D5A", "D5A", "VSS", "9u", "2u", 18, note="18 units")
     sheet.nmos("MND5B", "D5B", "D5B", "VSS", "9u", "2u", 18, note="18 units")
-    sheet.nmos("MNO5A", "OUTP", "D5A", "VSS", "1u", "2u", 2, note="two units, 10.5 nA")
-    sheet.nmos("MNO5B", "OUTN", "D5B", "VSS", "1u", "2u", 2, note="two units, 10.5 nA")
+    sheet.nmos("MNO5A", "OUTP", "D5A", "VSS", "1u", "2u", 2, note="two units, 11 nA")
+    sheet.nmos("MNO5B", "OUTN", "D5B", "VSS", "1u", "2u", 2, note="two units, 11 nA")
     # The sinks give the output common-mode feedback 73 nA a side to pull down with. The supply ramp
     # leaves the outputs up to 80 mV above VR5 once the catch lets go, and with the mirror currents
     # alone they came down at 3 mV a cycle while VREF drifted by 0.3 mV. Their mismatch is chopped.

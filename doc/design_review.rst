@@ -8,7 +8,7 @@ read the revised plan (R13 to R22). A third review read the plan with the compar
 track-and-hold and 2 um logic (C1 and C2). A fourth review read the netlists and waveforms of the
 clean-clone CI run of commit 6539f2f, and a fresh reviewer then read the revised plan (R23 to R30).
 Once the FSA core was drawn, a fresh reviewer read the plan as changed for the extracted core (L1 to
-L7). The last column names the bench figure, test or run that
+L7), and a run of the drawn core at the crossings found X1. The last column names the bench figure, test or run that
 covers the finding and what it gave. Where that run belongs to a later part of the work, the entry says so,
 and the item stands in ``signoff/pending`` until it exists.
 
@@ -290,9 +290,9 @@ and the item stands in ``signoff/pending`` until it exists.
      - serious
      - Quote f0 at words 0 and 31 with the real bias at every corner; restore the range or re-centre
        the bank.
-     - Open. The power-ups calibrate with the bias cell in place, and their calibrated words and
-       fsa_peak at the three corners are in the README. The range itself is not restored
-       (doc/failures.md).
+     - fsa_range prints f0 at words 0 and 31 with the bias cell at every corner and crossing
+       (README). With 2.73 um bank units and the Krummenacher gates halved (X1) the extracted core
+       spans 1.61:1 at tt.
    * - L2
      - With the injection unchanged V1 carries about 115 mV in CAL at tt and 96 mV at slow_cold,
        so a comparator offset of a few mV moves each SAR pass by several words and can rail one pass.
@@ -327,12 +327,17 @@ and the item stands in ``signoff/pending`` until it exists.
      - The 2.17 times larger Krummenacher tails leave less headroom at slow_cold.
      - minor
      - Re-derive the headroom and run the bench.
-     - Headroom bench at slow_cold (schematic netlists of the commit that draws the core): MPG3TA/B
-       keep 20.9 and 20.0 mV, MPG5TA/B 30.7, MPG2TA/B 30.9 and MPG4TA/B 31.1 mV above VDSAT
-       (signoff/pending, headroom).
+     - The tails carry half that current since X1. The headroom bench gives them 171 mV or more at
+       slow_cold and 118 mV or more at every crossing (schematic netlists of the commit that halves
+       them).
    * - L7
      - The plan's FSA figures (46 dB, 0.24 pF a node, 17 ns a word, 100 to 200 mV in CAL) no longer
        hold.
      - minor
      - Record the new figures.
      - The README gives the extracted core's figures; the plan is not edited here.
+   * - X1
+     - Tails in triode at ss, 1.62 V and bcs passives, so word 31 gives 1.24 fchop.
+     - serious
+     - Gm2 to Gm5 at 1 um and half the current, rebalanced folds, 2.73 um bank units.
+     - Rows range_high and range_low (signoff/crossings.toml).

@@ -2,11 +2,11 @@
 
 namespace eval cap_bank {
     # geometry in nm on the 5 nm grid; cap sizes in um as in the netlist
-    variable unit 2.49
-    variable plate 3690
-    variable pitch 4000
+    variable unit 2.73
+    variable plate 3930
+    variable pitch 4240
     variable track_first 250
-    variable track_last 3440
+    variable track_last 3680
     variable bus_start 1600
     variable bus_pitch 800
     variable pin_pitch 2000

@@ -338,15 +338,15 @@ proc krummenacher {stage w nf in1 in2 out1 out2 tail} {
     set node SG${stage}A
     for {set i 0} {$i < 12} {incr i} {
         set next [expr {$i == 11 ? "SG${stage}B" : "RG${stage}1N[expr {$i + 1}]"}]
-        lappend specs [list MPG${stage}R1S$i $w 2 $nf $node $in1 $next]
+        lappend specs [list MPG${stage}R1S$i $w 1 $nf $node $in1 $next]
         set node $next
     }
-    lappend specs [list MPG${stage}A $w 2 $nf $out1 $in1 SG${stage}A] [list MPG${stage}B $w 2 $nf $out2 $in2 SG${stage}B]
+    lappend specs [list MPG${stage}A $w 1 $nf $out1 $in1 SG${stage}A] [list MPG${stage}B $w 1 $nf $out2 $in2 SG${stage}B]
     set stack {}
     set node SG${stage}A
     for {set i 0} {$i < 12} {incr i} {
         set next [expr {$i == 11 ? "SG${stage}B" : "RG${stage}2N[expr {$i + 1}]"}]
-        lappend stack [list MPG${stage}R2S$i $w 2 $nf $node $in2 $next]
+        lappend stack [list MPG${stage}R2S$i $w 1 $nf $node $in2 $next]
         set node $next
     }
     lappend specs {*}[lreverse $stack] [list MPG${stage}TB $tail 8 1 SG${stage}B BP VDD]
@@ -413,7 +413,7 @@ set gm1_rows {
 # bank arrays, drawn first so that their switches can be placed under their pins
 set banks {}
 set x 0
-foreach {cell plus minus fixed} {fsa_bank1 V1P V1N 0 fsa_bank2 V2P V2N 9.96} {
+foreach {cell plus minus fixed} {fsa_bank1 V1P V1N 0 fsa_bank2 V2P V2N 6} {
     set pins [fsa_bank $cell $plus $minus B$plus B$minus $fixed]
     select clear
     load $cell
@@ -459,8 +459,8 @@ row n {
     {MNNF 12 4 1 NF NF VSS} {MNFRS 12 4 1 FR NF VSS} {MNFR 2.5 0.5 1 VDD VCN FR} {MNVCN 1 7 1 VCN VCN VSS}
     {MNBK 1 4 1 BP BK VSS} {MNBKS 2 1 1 BK NF VSS}
     {MNCM1 1.35 1.5 1 CM1 CM1 VSS} {MNCM2 1 4 1 CM2 CM2 VSS} {MNSD 1 4 1 SD SD VSS} {MNSM 1 4 1 V3 SD VSS}
-    {MNF2P 2.8 4 1 F2P NF VSS} {MNT2P 2 4 1 F2P CM2 VSS} {MNC2P 1.25 0.5 1 V2P VCN F2P}
-    {MNC2N 1.25 0.5 1 V2N VCN F2N} {MNT2N 2 4 1 F2N CM2 VSS} {MNF2N 2.8 4 1 F2N NF VSS}
+    {MNF2P 3 4 1 F2P NF VSS} {MNT2P 2 4 1 F2P CM2 VSS} {MNC2P 1.25 0.5 1 V2P VCN F2P}
+    {MNC2N 1.25 0.5 1 V2N VCN F2N} {MNT2N 2 4 1 F2N CM2 VSS} {MNF2N 3 4 1 F2N NF VSS}
 }
 
 # V1 folds
@@ -488,9 +488,9 @@ row p {
 }
 
 # Gm4, then the gyrator's Gm2 and Gm3
-row p [krummenacher 4 1 2 V1P V1N F1P F1N 13]
-row p [krummenacher 2 0.5 1 V1P V1N F2N F2P 6.5]
-row p [krummenacher 3 0.5 1 V2P V2N F1P F1N 6.5]
+row p [krummenacher 4 1 2 V1P V1N F1P F1N 6.5]
+row p [krummenacher 2 0.5 1 V1P V1N F2N F2P 3.25]
+row p [krummenacher 3 0.5 1 V2P V2N F1P F1N 3.25]
 
 # DC servo
 row p {
@@ -521,7 +521,7 @@ row n {
 }
 
 # Gm5 input pair and its output load
-row p [concat [krummenacher 5 0.5 1 V1P V1N D5A D5B 6.5] {
+row p [concat [krummenacher 5 0.5 1 V1P V1N D5A D5B 3.25] {
     {MPO5A 44 2 4 OUTP CM5 VDD} {MPCM5 12 2 1 CM5 CM5 VDD} {MPO5B 44 2 4 OUTN CM5 VDD}
 }]
 

@@ -42,12 +42,12 @@ inputs and VG with it and leaves the mirrors' VSG alone. The Gm5 outputs, which 
 through the demodulator, sit at VR5, one core-mirror VSG below VDD. A catch on each output sources
 or sinks up to several uA once the output is more than about 60 mV off VR5, and gives at least 2 uA
 at 140 mV at every corner, because the supply ramp drags INP up through CM before anything conducts.
-Gm5 is 19.1 nS at tt on the extracted core (18:2 mirrors). Its current flows into both integrator
+Gm5 is 19.7 nS at tt on the extracted core (18:2 mirrors). Its current flows into both integrator
 inputs, and with CM equal to Ci both halves move VG, so the loop runs at twice the gain of a single
 Ci. What sets the loop is the product of Gm5 and the FSA gain. With the schematic-only core (46.5 dB)
 Gm5 was set to 14 nS, because at 20 nS the loop rang after the clip and after a supply step
-(doc/failures.md). The drawn core's wiring raised the Krummenacher currents, which lowered the FSA
-gain to 42.6 dB and raised Gm5 with it, so the product stays within about 15%.
+(doc/failures.md). Gm5's input stage is a Gm2 unit, so Gm5 follows gm4 and the product follows gm1
+alone. With the extracted core's 44.0 dB it lies within 5% of that first setting.
 
 ## Layout
 
@@ -57,7 +57,7 @@ design/layout/fsa_bank.tcl draws the two capacitor arrays. `make gds` writes
 build/layout/fsa_core.gds, adds the EXTBlock that Magic leaves out over the rppd bodies
 (chopref/extblock.py) and runs the project's own check of two kit rules (chopref/layout_rules.py:
 LU.b, N+ within 20 um of a substrate tie, and the wide-metal spacing rules of Metal1 to Metal5 and
-TopMetal2). The block is 249 by 570 um (0.142 mm^2).
+TopMetal2). The block is 249 by 557 um (0.139 mm^2).
 
 Each row of devices sits on its own tap strip (a substrate tie under NMOS, an NWell tie under PMOS),
 and an M2 stub runs from every terminal up to one M3 track a net in the channel above the row. Gates
@@ -72,7 +72,7 @@ the VCM resistor in twelve 50 um segments.
 
 The Gm1 block holds the input pair and its neutralization dummies in three rows of units of two
 fingers. Each row is mirror-symmetric and holds four units of each input device and two of each
-dummy, and a shorted unit closes each end. Each bank array is an 8 x 8 core of 2.49 um units inside
+dummy, and a shorted unit closes each end. Each bank array is an 8 x 8 core of 2.73 um units inside
 a ring of dummy units, with the units of each bit of the P and N banks placed in pairs rotated about
 the centre. The resonator nodes, the Gm1 inputs, the injection nets and the gates of the output catch
 and OUTP and OUTN are quiet nets: each gets a blank track beside it in every channel and an M4 trunk
@@ -88,26 +88,50 @@ runs `signoff extract` and joins the fingers of each extracted device into one i
 gave the same fsa_ac figures as Magic's to the third digit and ran the first 40 cycles of the tt
 power-up in 20.7 s a cycle, against 28.6 s for Magic's netlist and 19.0 s for the schematic
 (`python3 -m chopref.powerup --cycles 40`, five runs side by side on 8 cores; first layout). The
-extraction of the present layout holds 2127 wiring capacitors, 6.28 pF in all; V1P carries 200 fF and
-V2P 173 fF, about 70 fF of it inside each array, and OUTP and OUTN 115 and 110 fF.
+extraction of the present layout holds 2166 wiring capacitors, 6.15 pF in all. V1P carries 187 fF
+and V2P 171 fF of it, and OUTP and OUTN 112 and 107 fF.
 
 | Figure (fsa_ac, extracted core, ideal 1 uA bias) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| peak_gain_db (row fsa_gain_extracted, at least 40) | 42.66 | 41.00 | 42.60 |
-| f0 over fchop at words 0, 16 and 31 | 1.12, 0.93, 0.81 | 1.46, 1.19, 1.03 | 1.01, 0.85, 0.75 |
-| q_run | 0.501 | 0.520 | 0.505 |
-| gm5_ns, gm5_phase_deg at fchop | 22.7, -10.5 | 29.4, 10.9 | 20.7, -17.3 |
-| cal_v1_mv (V1 in CAL at word 16) | 199 | 159 | 198 |
+| peak_gain_db (row fsa_gain_extracted, at least 40) | 43.99 | 43.95 | 43.72 |
+| f0 over fchop at words 0, 16 and 31 | 1.25, 0.95, 0.78 | 1.28, 0.94, 0.77 | 1.11, 0.86, 0.71 |
+| q_run | 0.498 | 0.496 | 0.483 |
+| gm5_ns, gm5_phase_deg at fchop | 19.7, -11.7 | 20.9, -3.1 | 17.7, -18.9 |
+| cal_v1_mv (V1 in CAL at word 16) | 182 | 181 | 173 |
 
-These come from `signoff run signoff/fsa_core.toml` in the clean-clone CI run of commit e8654f2
-(the first layout gave 42.63, 40.98 and 42.58 dB and Gm5 at 19.1, 29.3 and 17.2 nS), which ended
-SIGNOFF PASS with DRC, LVS, extraction, the three fsa_ac runs and the planted layout fault caught by
-LVS. The peak gain on the schematic fell from 46.5 to 42.7 dB with the raised Krummenacher currents,
-because gm1 did not change. With the real bias current, which runs from 0.82 uA at slow_cold to 1.36
-uA at fast_hot, f0 moves the other way, and the power-ups' fsa_peak is read with the bias cell in
-place. The fresh review of the changed plan
-found the narrower tuning range and the smaller calibration signal serious (doc/design_review.rst,
-L1 to L7).
+These come from `signoff run signoff/fsa_core.toml` on the layout of the commit that halves the
+Krummenacher currents, which ended SIGNOFF PASS with DRC, LVS, extraction, the three fsa_ac runs and
+the planted layout fault caught by LVS. The schematic gives 44.05 dB at tt (`signoff sim --schematic`).
+The fresh review of the plan as changed for the drawn core found the narrower tuning range and the
+smaller calibration signal serious (doc/design_review.rst, L1 to L7).
+
+The Krummenacher stages Gm2 to Gm5 use 1 um devices at about 100 nA a tail. Their gm per unit of
+current is higher than with 2 um devices at twice the current, and they hang half the gate
+capacitance on V1 and V2, so the bank spans more of the node capacitance and the tails keep 118 mV
+or more above VDSAT at every corner and crossing (headroom bench, schematic). With 2 um devices the
+tails left saturation at 1.62 V with bcs passives and f0 rose above the bank (doc/failures.md).
+
+The bias cell sets gm4 and so f0, and its current runs from 0.82 uA at slow_cold to 1.40 uA at ss,
+1.62 V and 100 C with bcs passives. fsa_range runs the extracted core with the bias cell in place,
+as the power-up's peak_ratio does, and prints f0 at both ends of the bank. Its rows range_high and
+range_low in signoff/crossings.toml hold word 31 at or below 1.1 fchop and word 0 at or above 0.9
+fchop at the five crossings, so the SAR can reach fsa_peak's window there. fchop lies inside the
+span by 8% or more at every corner and crossing.
+
+| Corner | Process, supply, temperature, passives | f0 over fchop at word 0 | at word 31 |
+|---|---|---|---|
+| tt | tt, 1.8 V, 27 C, typical | 1.241 | 0.770 |
+| slow_cold | ss, 1.62 V, 0 C, wcs | 1.119 | 0.666 |
+| fast_hot | ff, 1.98 V, 100 C, bcs | 1.347 | 0.868 |
+| slow_cold_high | ss, 1.98 V, 0 C, wcs | 1.137 | 0.677 |
+| fast_hot_low | ff, 1.62 V, 100 C, bcs | 1.328 | 0.856 |
+| fast_wcs | ff, 1.98 V, 100 C, wcs | 1.082 | 0.642 |
+| slow_bcs | ss, 1.62 V, 0 C, bcs | 1.405 | 0.907 |
+| slow_bcs_hot | ss, 1.62 V, 100 C, bcs | 1.298 | 0.839 |
+
+The crossings come from `signoff run signoff/crossings.toml` and the three corners from `signoff sim
+signoff/ullchopref.toml fsa_range`, on the layout of the commit that halves the Krummenacher
+currents.
 
 ## Results
 
@@ -194,11 +218,13 @@ VREF then overshoots its final value by 3.5, 0.6 and 6.1% of its distance at tha
 The design review's runs of this part were made outside CI on the schematic and are in
 doc/design_review.rst: the power-up entering CAL with a 20 mV tap error calibrated the same word
 (R4), the start-up releasing at half current settled by cycle 19 (R7), and the headroom bench finds
-two tails at slow_cold below the plan's 50 mV margin (R5, signoff/pending).
+the Gm5 output common-mode tails, the V1 fold sinks and the catch tails at slow_cold below the plan's
+50 mV margin (R5, signoff/pending).
 
 The other benches printed these figures (schematic, `signoff sim`, outside CI). clockgen_td and
 comparator_os are the `make corners` runs of commit d9764d4, and the bias cell, clock path, comparator
-and level shifters have not changed since. headroom ran on the netlists of commit 557098a.
+and level shifters have not changed since. headroom ran on the netlists of the commit that halves
+the Krummenacher currents.
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
@@ -207,25 +233,25 @@ and level shifters have not changed since. headroom ran on the netlists of commi
 | nonoverlap_ns (chopper phases) | 61.2 | 79.0 | 57.0 | clockgen_td |
 | cmpck_after_fall_ns (falling edge to CMPCK) | 12.2 | 15.9 | 11.3 | clockgen_td |
 | vos_mv (comparator offset, no mismatch) | below 0.001 | below 0.001 | below 0.001 | comparator_os |
-| headroom_mv (least VDS - VDSAT, core and FSA) | 56.9 | 25.3 | 52.3 | headroom |
+| headroom_mv (least VDS - VDSAT, core and FSA) | 53.9 | 25.3 | 55.2 | headroom |
 | integrator_headroom_mv (input pair tail, CM at VR5) | 146.3 | 129.9 | 185.5 | headroom |
 | the same with the input CM 50 mV above and below | 112.0, 180.7 | 95.9, 164.1 | 151.3, 219.8 | headroom |
 | clamp_na (start-up clamp at the settled state) | 0.039 | 0.002 | 2.96 | headroom |
 | clamp share of the integrator's 511, 413 and 706 nA output current (%) | 0.008 | 0.0005 | 0.42 | headroom |
 
-`make crossings` ran the block benches at four crossings of the ranges that the specification
+`make crossings` runs the block benches at five crossings of the ranges that the specification
 allows (signoff/crossings.toml): ss at 0 C and 1.98 V, ff at 100 C and 1.62 V, ff with wcs passives
-at 100 C and 1.98 V, and ss with bcs passives at 0 C and 1.62 V. These runs were made before the
-integrator was referenced to VDD and Gm5 was changed, and have not been repeated. Every bench ran.
-fsa_gain stayed between 45.83 and 46.43 dB, cmfb_pm between 73.4 and 76.9 degrees, integrator_pm
-between 83.4 and 107.9 degrees (the NMOS integrator then), td between 213.9 and 220.1 ns, and the
-comparator offset below 0.006 mV. ramp_start (30 us from the supply ramp) and clock_stress (20
-periods of the clock path) went through at all four. Two figures leave the plan's margins there: the
-V1 common mode of fsa_cmfb reads 0.454 V at ss, 0 C and 1.98 V and V2's reads 0.427 V with ff and wcs
-passives, against the 0.42 V that the plan keeps for the PMOS Krummenacher inputs, while their loops
-keep 73 degrees or more. With the bias cell in place fsa_core tunes from 1.21 to 0.56 fchop with ff
-and wcs passives and from 1.61 to 0.81 fchop with ss and bcs passives, so fchop stays inside the
-tuning range at both.
+at 100 C and 1.98 V, and ss with bcs passives at 1.62 V, at 0 C and at 100 C. fsa_ac and fsa_cmfb
+ran at all five on the extracted core of the commit that halves the Krummenacher currents
+(`signoff sim`, outside CI). The peak gain stayed between 43.55 and 43.93 dB with an ideal 1 uA bias
+and cmfb_pm between 73.5 and 77.2 degrees. fsa_cmfb puts the V1 common mode at up to 0.461 V (ss,
+0 C, 1.98 V), above the 0.42 V that the plan keeps for the PMOS Krummenacher inputs, and the
+headroom bench still gives their tails 118 mV or more at every crossing. The other benches ran at
+the first four crossings before the integrator was referenced to VDD and Gm5 was changed, and have
+not been repeated. integrator_pm stayed between 83.4 and 107.9 degrees (the NMOS integrator then),
+td between 213.9 and 220.1 ns and the comparator offset below 0.006 mV, and ramp_start (30 us from
+the supply ramp) and clock_stress (20 periods of the clock path) went through at all four. The
+tuning range with the bias cell at every crossing is in the table under Layout.
 
 `make robust` ran once on the netlists of commit 557098a, outside CI. Its first run, the tt
 power-up at a 37 ns maximum step, stopped with 'timestep too small' at 480.206 us, the td decision
@@ -304,7 +330,7 @@ items stand in signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make typ` | builds the netlists and the cosimulation, then runs the whole reference at typical for 150 cycles and prints VREF, start-up times, READY, CAL_ERR, the calibrated word, its FSA peak and the run's time a chop period from `rusage`, with a line every 10 cycles on the terminal that gives the cycle, VREF and the state (RUN0, CAL, RUN) while it runs (about 30 minutes on one core) |
 | `make flow` | takes chopref_ctrl through the kit's stock OpenROAD flow in build/flow and prints the worst setup and hold slack over the slow and fast corners and the detailed router's violation count (about 3 minutes on one thread) |
 | `make test` | the pytest tests, then `signoff run` on the three configurations (the CI job) |
-| `make corners` | `signoff run` on the three configurations, then clockgen_td, comparator_os and headroom at the three corners through `signoff sim` |
+| `make corners` | `signoff run` on the three configurations, then clockgen_td, comparator_os, headroom and fsa_range at the three corners through `signoff sim` |
 | `make settled` | the 60-cycle typical power-up with the word held that writes benches/settled_tt.ic, the start of the mismatch bench, run through `signoff sim` so that it has the mismatch bench's netlist with the extracted core; run it and commit the include after any change to a cell, the layout, the top or the logic |
 | `make robust` | the tt power-up at a 37 ns maximum step and at reltol 1e-4, ramp_start, and clock_stress at the three corners; outside CI |
 | `make crossings` | the block benches at five crossings of the supply, temperature and process ranges (signoff/crossings.toml); outside CI |

@@ -644,3 +644,40 @@ commit). With the rows moved but the outputs routed as before, 153 and 160 fF, i
 19.1, 29.3 and 17.2 nS before, so the lighter outputs raised the loop product, which helps the line
 figure and hurts the ring. loop_ring at fast_hot stands in signoff/pending with the three attempts
 recorded here.
+
+## At 1.62 V with bcs passives every word tuned above the bank's reach
+
+Cause. To keep f0 in place against the drawn core's wiring, the Krummenacher tails of Gm2 to Gm5
+carried 2.17 times their schematic current, 204 nA a unit with 2 um devices. That raised the input
+pairs' VSG and the tails' VDSAT, and the fold sinks were left as they were, so the common-mode loops
+held V1 about 100 mV and V2 about 165 mV above VCM at tt. With bcs resistors the bias cell gives the
+core 1.11 uA at 0 C and 1.40 uA at 100 C, and at ss and 1.62 V the tails then sat 22 to 35 mV below
+VDSAT at 0 C and 50 to 110 mV below it at 100 C (operating point of the schematic core). A tail in
+triode shunts its pair's degeneration, so gm2 to gm4 rose, and on the extracted core with the bias
+cell word 31 tuned to 1.236 fchop at 0 C and 1.358 at 100 C (fsa_range, `signoff sim`). Both SAR
+passes would end at 11111 with CAL_ERR set. fsa_peak is judged at tt, slow_cold and fast_hot only,
+and fsa_ac biases the core from an ideal 1 uA, so neither saw it.
+
+Runs toward the fix, each on a copy of the extracted netlist with the sizes edited, f0 from the
+fsa_range deck and margins from an operating point of the schematic with the same edits:
+
+1. Fold sinks scaled to the raised currents alone (MNF1 2% wider, MNF2 1.5 times): V1 and V2 came
+   back near VCM, the tails kept 24 mV at 0 C and -11 mV at 100 C, and word 31 gave 0.943 and 0.973
+   fchop. The hot crossing was still in triode and fchop 2.7% inside the range.
+2. The Krummenacher inputs and chains at L = 1 um with half the tail current: the tails kept 108 mV
+   or more at every corner and crossing, and f0 stayed in place, because gm per unit of current rose
+   and the stages' gate capacitance on V1 and V2 halved. V1 lost more of it than V2, so Q fell to
+   0.45 to 0.47 until the fixed capacitors on V2 went from 9.96 to 6 um.
+3. The bank then spanned 1.51:1 at tt, and fchop lay only 0.5% inside word 31 at ss, 1.62 V, 0 C
+   and bcs passives, and 11.5% inside word 0 with ff, 100 C and wcs passives. Bank units of 2.73 um
+   in place of 2.49 um (a fifth more capacitance) widen the span to 1.61:1 and leave fchop 8 to
+   10% from either end at those two crossings.
+
+Fix. The three steps together are drawn: Gm2 to Gm5 at 1 um with 102 nA tails (204 nA for Gm4),
+MNF2 3 um wide, CF2 6 um and bank units of 2.73 um. On the extracted core with the bias cell word 31
+gives 0.907 fchop at ss, 1.62 V, 0 C and bcs passives and 0.839 at 100 C, and word 0 gives 1.082
+with ff, 1.98 V, 100 C and wcs passives (`signoff run signoff/crossings.toml`, rows range_high and
+range_low). The tails keep 118 mV or more above VDSAT at every corner and crossing (headroom
+bench). fsa_ac on the extracted core reads 43.99, 43.95 and 43.72 dB at tt, slow_cold and fast_hot,
+against 42.66, 41.00 and 42.60 dB before. Gm5 is one Gm2 unit and fell with gm4 (19.7 against
+22.7 nS at tt), so the loop's product of Gm5 and the FSA gain moved by less than 3% at each corner.
