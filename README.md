@@ -24,12 +24,28 @@ the mirror ratios rather than by amplifier offset. The control logic runs on the
         └── word[4:0], modes ──> ls_up ──> fsa_core banks, clockgen
 ```
 
+VREF is the core's own node, M3's current into R3 with CREF (20 pF) beside it. It is unbuffered, so
+its output resistance is R3's, 129 k at tt, 141 k at slow_cold and 118 k at fast_hot (an operating
+point of R3 at each corner's passives and temperature), and a DC load moves it directly. Drawing
+1 uA from VREF lowers it by 129 mV at tt, and 10 nA by 1.3 mV. VREF must drive a
+high-impedance input that draws no DC current, such as the gate of an ADC's reference buffer. An
+ADC reference input that draws current needs a buffer of its own. The figures under Results hold
+with 1 pF beside CREF, the load of the power-up bench.
+
 The power-up runs in three states counted in clock cycles: RUN0 (cycles 0 to 40, loop closed with
 word 10000), CAL (40 to 82, integrator held, two SAR passes with inverted injection whose rounded
 mean is the word) and RUN (loop closed with the calibrated word, READY at cycle 120). In each
 deciding cycle of CAL the comparator's gates hold V1 from td = T/46 after the injected edge, the
 StrongARM decides on that sample after the falling edge, and the logic reads its SR latch at the
 next rising edge.
+
+The logic counts these cycles from the release of RST_N, which sets its counter to 2, and starts CAL
+38 cycles later. RST_N must therefore be released only once VDD is up. If it comes from the core
+rail's power-on reset while VDD is still off, CAL runs before the analog part is alive. With CMP
+low through CAL, chopref_ctrl ends at word 10000 with CAL_ERR set (an Icarus run of the RTL), and at
+slow_cold word 10000 tunes fsa_core to 0.82 fchop with the bias cell (an .ac of the extracted core),
+outside fsa_peak's 0.9 to 1.1. The benches hold VCORE up, ramp VDD in 10 us and release RST_N in
+cycle 2.
 
 The logic gates of the analog part have 2 um channels and edges of about 1 ns, and the StrongARM
 regenerates with a time constant of about 15 ns. This keeps the transient solver's Newton iterations from diverging on the
