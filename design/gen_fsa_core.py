@@ -203,13 +203,17 @@ def build():
                        w_tri="0.5u", l_tri="16u", note="0.25 uA a side, +-0.25 uA of range")
 
     # The Gm5 current charges both CM and CI, so VG moves by 2 i/(s CI). At 13:2 (20 nS) the loop
-    # rang at tt and fast_hot, and at 13:1 slow_cold settled only by cycle 24.
-    sheet.section("Gm5: one Gm2 unit on V1, 18:2 NMOS mirrors to OUTP/OUTN (20 nS)")
-    sheet.krummenacher("G5", "V1P", "V1N", "D5A", "D5B", note="0.18 uS a side", **unit)
+    # rang at tt and fast_hot, and at 13:1 slow_cold settled only by cycle 24. While V1 clips, the
+    # full output current slews VG, so Gm5 keeps Gm4's tail current, and inputs three times as wide
+    # as their chains' devices degenerate it back to 20 nS. With a Gm2 unit's tail the held-word runs
+    # at slow_cold settled only by cycle 22.
+    sheet.section("Gm5: Krummenacher on V1 with 204 nA tails, 18:2 NMOS mirrors to OUTP/OUTN (20 nS)")
+    sense = dict(unit, tail=("6.5u", "8u"), w_in="1.5u")
+    sheet.krummenacher("G5", "V1P", "V1N", "D5A", "D5B", note="0.18 uS a side", **sense)
     sheet.nmos("MND5A", "D5A", "D5A", "VSS", "9u", "2u", 18, note="18 units")
     sheet.nmos("MND5B", "D5B", "D5B", "VSS", "9u", "2u", 18, note="18 units")
-    sheet.nmos("MNO5A", "OUTP", "D5A", "VSS", "1u", "2u", 2, note="two units, 11 nA")
-    sheet.nmos("MNO5B", "OUTN", "D5B", "VSS", "1u", "2u", 2, note="two units, 11 nA")
+    sheet.nmos("MNO5A", "OUTP", "D5A", "VSS", "1u", "2u", 2, note="two units, 23 nA")
+    sheet.nmos("MNO5B", "OUTN", "D5B", "VSS", "1u", "2u", 2, note="two units, 23 nA")
     # The sinks give the output common-mode feedback 73 nA a side to pull down with. The supply ramp
     # leaves the outputs up to 80 mV above VR5 once the catch lets go, and with the mirror currents
     # alone they came down at 3 mV a cycle while VREF drifted by 0.3 mV. Their mismatch is chopped.
@@ -272,7 +276,7 @@ def build():
 
     sheet.section("Injection and fixed resonator capacitance")
     # A drawn MIM needs 2 um sides for its TopVia1 (MIM.h), so the net injection is a difference of
-    # two. It is 1.7 fF, half again the 1.12 fF of 46 dB, because the drawn core's gain is 42.6 dB.
+    # two. Its 1.7 fF gives V1 about 180 mV in CAL at the drawn core's 44 dB.
     sheet.cmim("CINJP", "INJP", "INP", "2.26e-6", note="8.02 fF")
     sheet.cmim("CINJPX", "INJN", "INP", "2.0e-6",
                note="6.32 fF from the opposite phase: a net 1.7 fF for about 170 mV at V1")

@@ -327,9 +327,9 @@ and the item stands in ``signoff/pending`` until it exists.
      - The 2.17 times larger Krummenacher tails leave less headroom at slow_cold.
      - minor
      - Re-derive the headroom and run the bench.
-     - The tails carry half that current since X1. The headroom bench gives them 171 mV or more at
-       slow_cold and 118 mV or more at every crossing (schematic netlists of the commit that halves
-       them).
+     - Gm2 to Gm4 carry half that current since X1. The headroom bench gives the tails of Gm2 to Gm5
+       171 mV or more at slow_cold and 118 mV or more at every crossing (schematic netlists of the
+       commit that widens Gm5's inputs).
    * - L7
      - The plan's FSA figures (46 dB, 0.24 pF a node, 17 ns a word, 100 to 200 mV in CAL) no longer
        hold.
@@ -337,7 +337,7 @@ and the item stands in ``signoff/pending`` until it exists.
      - Record the new figures.
      - The README gives the extracted core's figures; the plan is not edited here.
    * - X1
-     - Tails in triode at ss, 1.62 V and bcs passives, so word 31 gives 1.24 fchop.
+     - Tails in triode at ss, 1.62 V and bcs passives, word 31 at 1.24 fchop.
      - serious
-     - Gm2 to Gm5 at 1 um and half the current, rebalanced folds, 2.73 um bank units.
+     - Gm2 to Gm5 at 1 um, half the current in Gm2 to Gm4, rebalanced folds, 2.73 um bank units.
      - Rows range_high and range_low (signoff/crossings.toml).

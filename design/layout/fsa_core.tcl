@@ -333,12 +333,13 @@ proc shield {x lo hi} {
 }
 
 # Krummenacher pair: each series stack beside its input device, mirrored about the pair
-proc krummenacher {stage w nf in1 in2 out1 out2 tail} {
+proc krummenacher {stage w nf in1 in2 out1 out2 tail {chain_w {}}} {
+    if {$chain_w eq {}} { set chain_w $w }
     set specs [list [list MPG${stage}TA $tail 8 1 SG${stage}A BP VDD]]
     set node SG${stage}A
     for {set i 0} {$i < 12} {incr i} {
         set next [expr {$i == 11 ? "SG${stage}B" : "RG${stage}1N[expr {$i + 1}]"}]
-        lappend specs [list MPG${stage}R1S$i $w 1 $nf $node $in1 $next]
+        lappend specs [list MPG${stage}R1S$i $chain_w 1 $nf $node $in1 $next]
         set node $next
     }
     lappend specs [list MPG${stage}A $w 1 $nf $out1 $in1 SG${stage}A] [list MPG${stage}B $w 1 $nf $out2 $in2 SG${stage}B]
@@ -346,7 +347,7 @@ proc krummenacher {stage w nf in1 in2 out1 out2 tail} {
     set node SG${stage}A
     for {set i 0} {$i < 12} {incr i} {
         set next [expr {$i == 11 ? "SG${stage}B" : "RG${stage}2N[expr {$i + 1}]"}]
-        lappend stack [list MPG${stage}R2S$i $w 1 $nf $node $in2 $next]
+        lappend stack [list MPG${stage}R2S$i $chain_w 1 $nf $node $in2 $next]
         set node $next
     }
     lappend specs {*}[lreverse $stack] [list MPG${stage}TB $tail 8 1 SG${stage}B BP VDD]
@@ -521,7 +522,7 @@ row n {
 }
 
 # Gm5 input pair and its output load
-row p [concat [krummenacher 5 0.5 1 V1P V1N D5A D5B 3.25] {
+row p [concat [krummenacher 5 1.5 1 V1P V1N D5A D5B 6.5 0.5] {
     {MPO5A 44 2 4 OUTP CM5 VDD} {MPCM5 12 2 1 CM5 CM5 VDD} {MPO5B 44 2 4 OUTN CM5 VDD}
 }]
 

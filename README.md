@@ -58,12 +58,13 @@ inputs and VG with it and leaves the mirrors' VSG alone. The Gm5 outputs, which 
 through the demodulator, sit at VR5, one core-mirror VSG below VDD. A catch on each output sources
 or sinks up to several uA once the output is more than about 60 mV off VR5, and gives at least 2 uA
 at 140 mV at every corner, because the supply ramp drags INP up through CM before anything conducts.
-Gm5 is 19.7 nS at tt on the extracted core (18:2 mirrors). Its current flows into both integrator
+Gm5 is 20.0 nS at tt on the extracted core (18:2 mirrors). Its current flows into both integrator
 inputs, and with CM equal to Ci both halves move VG, so the loop runs at twice the gain of a single
 Ci. What sets the loop is the product of Gm5 and the FSA gain. With the schematic-only core (46.5 dB)
 Gm5 was set to 14 nS, because at 20 nS the loop rang after the clip and after a supply step
-(doc/failures.md). Gm5's input stage is a Gm2 unit, so Gm5 follows gm4 and the product follows gm1
-alone. With the extracted core's 44.0 dB it lies within 5% of that first setting.
+(doc/failures.md). With the extracted core's 44.0 dB the product lies within 7% of that first
+setting. While V1 clips, Gm5's whole output current slews VG, so its input stage keeps Gm4's 204 nA
+tails, and inputs three times as wide as its chain devices bring its gm down to the 20 nS.
 
 ## Layout
 
@@ -104,27 +105,28 @@ runs `signoff extract` and joins the fingers of each extracted device into one i
 gave the same fsa_ac figures as Magic's to the third digit and ran the first 40 cycles of the tt
 power-up in 20.7 s a cycle, against 28.6 s for Magic's netlist and 19.0 s for the schematic
 (`python3 -m chopref.powerup --cycles 40`, five runs side by side on 8 cores; first layout). The
-extraction of the present layout holds 2166 wiring capacitors, 6.15 pF in all. V1P carries 187 fF
-and V2P 171 fF of it, and OUTP and OUTN 112 and 107 fF.
+extraction of the present layout holds 2166 wiring capacitors, 6.17 pF in all. V1P carries 191 fF
+and V2P 171 fF of it, and OUTP and OUTN 113 and 107 fF.
 
 | Figure (fsa_ac, extracted core, ideal 1 uA bias) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | peak_gain_db (row fsa_gain_extracted, at least 40) | 43.99 | 43.95 | 43.72 |
-| f0 over fchop at words 0, 16 and 31 | 1.25, 0.95, 0.78 | 1.28, 0.94, 0.77 | 1.11, 0.86, 0.71 |
-| q_run | 0.498 | 0.496 | 0.483 |
-| gm5_ns, gm5_phase_deg at fchop | 19.7, -11.7 | 20.9, -3.1 | 17.7, -18.9 |
+| f0 over fchop at words 0, 16 and 31 | 1.25, 0.94, 0.77 | 1.28, 0.94, 0.76 | 1.10, 0.85, 0.71 |
+| q_run | 0.500 | 0.498 | 0.485 |
+| gm5_ns, gm5_phase_deg at fchop | 20.0, -11.3 | 21.1, -2.8 | 17.6, -18.4 |
 | cal_v1_mv (V1 in CAL at word 16) | 182 | 181 | 173 |
 
-These come from `signoff run signoff/fsa_core.toml` on the layout of the commit that halves the
-Krummenacher currents, which ended SIGNOFF PASS with DRC, LVS, extraction, the three fsa_ac runs and
-the planted layout fault caught by LVS. The schematic gives 44.05 dB at tt (`signoff sim --schematic`).
+These come from `signoff run signoff/fsa_core.toml` on the layout of the commit that widens Gm5's
+inputs, which ended SIGNOFF PASS with DRC, LVS, extraction, the three fsa_ac runs and the planted
+layout fault caught by LVS. The schematic gives 44.05 dB at tt (`signoff sim --schematic`).
 The fresh review of the plan as changed for the drawn core found the narrower tuning range and the
 smaller calibration signal serious (doc/design_review.rst, L1 to L7).
 
-The Krummenacher stages Gm2 to Gm5 use 1 um devices at about 100 nA a tail. Their gm per unit of
-current is higher than with 2 um devices at twice the current, and they hang half the gate
-capacitance on V1 and V2, so the bank spans more of the node capacitance and the tails keep 118 mV
-or more above VDSAT at every corner and crossing (headroom bench, schematic). With 2 um devices the
+The Krummenacher stages Gm2 to Gm5 use 1 um devices, with 102 nA a tail in Gm2 and Gm3 and 204 nA
+in Gm4 and Gm5. Their gm per unit of current is higher than with 2 um devices at twice the current,
+and they hang half the gate capacitance on V1 and V2, so the bank spans more of the node capacitance
+and the tails keep 118 mV or more above VDSAT at every corner and crossing (headroom bench,
+schematic). With 2 um devices the
 tails left saturation at 1.62 V with bcs passives and f0 rose above the bank (doc/failures.md).
 
 The bias cell sets gm4 and so f0, and its current runs from 0.82 uA at slow_cold to 1.40 uA at ss,
@@ -132,22 +134,21 @@ The bias cell sets gm4 and so f0, and its current runs from 0.82 uA at slow_cold
 as the power-up's peak_ratio does, and prints f0 at both ends of the bank. Its rows range_high and
 range_low in signoff/crossings.toml hold word 31 at or below 1.1 fchop and word 0 at or above 0.9
 fchop at the five crossings, so the SAR can reach fsa_peak's window there. fchop lies inside the
-span by 8% or more at every corner and crossing.
+span by 7.7% or more at every corner and crossing.
 
 | Corner | Process, supply, temperature, passives | f0 over fchop at word 0 | at word 31 |
 |---|---|---|---|
-| tt | tt, 1.8 V, 27 C, typical | 1.241 | 0.770 |
-| slow_cold | ss, 1.62 V, 0 C, wcs | 1.119 | 0.666 |
-| fast_hot | ff, 1.98 V, 100 C, bcs | 1.347 | 0.868 |
-| slow_cold_high | ss, 1.98 V, 0 C, wcs | 1.137 | 0.677 |
-| fast_hot_low | ff, 1.62 V, 100 C, bcs | 1.328 | 0.856 |
-| fast_wcs | ff, 1.98 V, 100 C, wcs | 1.082 | 0.642 |
-| slow_bcs | ss, 1.62 V, 0 C, bcs | 1.405 | 0.907 |
-| slow_bcs_hot | ss, 1.62 V, 100 C, bcs | 1.298 | 0.839 |
+| tt | tt, 1.8 V, 27 C, typical | 1.235 | 0.768 |
+| slow_cold | ss, 1.62 V, 0 C, wcs | 1.113 | 0.664 |
+| fast_hot | ff, 1.98 V, 100 C, bcs | 1.341 | 0.866 |
+| slow_cold_high | ss, 1.98 V, 0 C, wcs | 1.131 | 0.674 |
+| fast_hot_low | ff, 1.62 V, 100 C, bcs | 1.321 | 0.853 |
+| fast_wcs | ff, 1.98 V, 100 C, wcs | 1.077 | 0.640 |
+| slow_bcs | ss, 1.62 V, 0 C, bcs | 1.397 | 0.904 |
+| slow_bcs_hot | ss, 1.62 V, 100 C, bcs | 1.291 | 0.836 |
 
 The crossings come from `signoff run signoff/crossings.toml` and the three corners from `signoff sim
-signoff/ullchopref.toml fsa_range`, on the layout of the commit that halves the Krummenacher
-currents.
+signoff/ullchopref.toml fsa_range`, on the layout of the commit that widens Gm5's inputs.
 
 ## Results
 
@@ -239,8 +240,8 @@ the Gm5 output common-mode tails, the V1 fold sinks and the catch tails at slow_
 
 The other benches printed these figures (schematic, `signoff sim`, outside CI). clockgen_td and
 comparator_os are the `make corners` runs of commit d9764d4, and the bias cell, clock path, comparator
-and level shifters have not changed since. headroom ran on the netlists of the commit that halves
-the Krummenacher currents.
+and level shifters have not changed since. headroom ran on the netlists of the commit that widens
+Gm5's inputs.
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
@@ -258,9 +259,9 @@ the Krummenacher currents.
 `make crossings` runs the block benches at five crossings of the ranges that the specification
 allows (signoff/crossings.toml): ss at 0 C and 1.98 V, ff at 100 C and 1.62 V, ff with wcs passives
 at 100 C and 1.98 V, and ss with bcs passives at 1.62 V, at 0 C and at 100 C. fsa_ac and fsa_cmfb
-ran at all five on the extracted core of the commit that halves the Krummenacher currents
+ran at all five on the extracted core of the commit that widens Gm5's inputs
 (`signoff sim`, outside CI). The peak gain stayed between 43.55 and 43.93 dB with an ideal 1 uA bias
-and cmfb_pm between 73.5 and 77.2 degrees. fsa_cmfb puts the V1 common mode at up to 0.461 V (ss,
+and cmfb_pm between 73.7 and 77.3 degrees. fsa_cmfb puts the V1 common mode at up to 0.461 V (ss,
 0 C, 1.98 V), above the 0.42 V that the plan keeps for the PMOS Krummenacher inputs, and the
 headroom bench still gives their tails 118 mV or more at every crossing. The other benches ran at
 the first four crossings before the integrator was referenced to VDD and Gm5 was changed, and have

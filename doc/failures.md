@@ -674,10 +674,38 @@ fsa_range deck and margins from an operating point of the schematic with the sam
    10% from either end at those two crossings.
 
 Fix. The three steps together are drawn: Gm2 to Gm5 at 1 um with 102 nA tails (204 nA for Gm4),
-MNF2 3 um wide, CF2 6 um and bank units of 2.73 um. On the extracted core with the bias cell word 31
-gives 0.907 fchop at ss, 1.62 V, 0 C and bcs passives and 0.839 at 100 C, and word 0 gives 1.082
-with ff, 1.98 V, 100 C and wcs passives (`signoff run signoff/crossings.toml`, rows range_high and
-range_low). The tails keep 118 mV or more above VDSAT at every corner and crossing (headroom
+MNF2 3 um wide, CF2 6 um and bank units of 2.73 um. Gm5 then needed its own change (next entry). On
+the extracted core with the bias cell word 31 gives 0.904 fchop at ss, 1.62 V, 0 C and bcs passives
+and 0.836 at 100 C, and word 0 gives 1.077 with ff, 1.98 V, 100 C and wcs passives (`signoff run
+signoff/crossings.toml`, rows range_high and range_low, on the layout of the commit that widens
+Gm5's inputs). The tails keep 118 mV or more above VDSAT at every corner and crossing (headroom
 bench). fsa_ac on the extracted core reads 43.99, 43.95 and 43.72 dB at tt, slow_cold and fast_hot,
-against 42.66, 41.00 and 42.60 dB before. Gm5 is one Gm2 unit and fell with gm4 (19.7 against
-22.7 nS at tt), so the loop's product of Gm5 and the FSA gain moved by less than 3% at each corner.
+against 42.66, 41.00 and 42.60 dB before.
+
+## Gm5 at half its tail current slowed the held-word start at slow_cold
+
+Cause. The first version of the fix above made Gm5's input stage a Gm2 unit at 102 nA a tail, so
+that Gm5 followed gm4 and the loop's product of Gm5 and the FSA gain stayed within 3%. While V1
+clips, though, VG slews at Gm5's whole output current, which fell from 22.7 to 11.3 nA. In the
+clean-clone CI run of commit 2a59028 V1 left its clip in cycle 14
+instead of 8 at slow_cold, and the held-word runs there settled only by cycle 22 at 0 C, so tempco and
+supply_step failed their own check of cycle 20 and tc_box, vref_step, line_reg, settle_ring and
+loop_ring had no figure at slow_cold.
+
+Runs, each the tempco deck at slow_cold and 0 C for 35 cycles on an edited copy of the extracted
+netlist (settling cycle, Gm5 at tt and its phase at fchop and fast_hot from fsa_ac):
+
+1. Gm5 with 204 nA tails and the 18:2 mirrors: cycle 13, but 30.5 nS.
+2. The same with 25:2 mirrors: 22.0 nS, 16.3 nA of output, cycle 18.
+3. Chains of narrower devices for more degeneration, 0.2 and 0.25 um (18.7 and 20.7 nS) and
+   sixteen of 0.4 um: the kit's DRC deck finds the Metal1 of devices under 0.5 um too small for
+   their Via1 (M1.d and V1.c1 among the faults).
+4. Chains of 20 devices of 0.5 um: 20.4 nS and cycle 14, but -25.7 degrees at fast_hot and f0 3.3%
+   lower, because the longer chains add their gate capacitance to V1.
+
+Fix. Gm5 keeps 204 nA tails and 12 chain devices of 0.5 um, and its inputs are 1.5 um wide, three
+times the chain devices, so the degeneration brings Gm5 back to 20.0, 21.1 and 17.6 nS at tt,
+slow_cold and fast_hot (-11.3, -2.8 and -18.4 degrees) with 22.7 nA of output. The held-word runs
+on this layout settle by cycle 13 at slow_cold and 0 C, 19 at slow_cold and 100 C and 16 at tt and
+100 C, against 22, 18 and 19 with the Gm2-unit Gm5. At 100 C the last cycles are a slow approach of
+the Gm5 output common mode and of the DC servo, which the Gm5 current does not speed up.
